@@ -6,7 +6,7 @@ CORNER  ?= tt
 PYTHON  ?= python3
 BUILD   := build
 
-.PHONY: all logic logic-bench whole bench test clean
+.PHONY: all logic logic-bench layout whole bench test clean
 
 all: logic
 
@@ -26,6 +26,19 @@ logic-bench: $(BUILD)/logic/logic_tb.vvp
 $(BUILD)/logic/logic_tb.vvp: logic/osc_sar.sv benches/logic_tb.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ -s logic_tb logic/osc_sar.sv benches/logic_tb.sv
+
+# ----------------------------------------------------------------------------
+# Layout of the drawn blocks
+# ----------------------------------------------------------------------------
+DRAWN := osc_core osc_tail_dac osc_cap_bank
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout: $(DRAWN:%=$(BUILD)/gds/%.gds)
+
+$(BUILD)/gds/%.gds: layout/%.py
+	mkdir -p $(dir $@)
+	klayout -zz -rd output=$@ -r $<
 
 # ----------------------------------------------------------------------------
 # Runs while designing

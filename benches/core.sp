@@ -4,11 +4,13 @@
 * ----------------------------------------------------------------------------
 .include $ROOT/ip/osc_inductor.spice
 
-* core at the tank's DC point, tail from the DAC at code 8
+* core at the tank's DC point, tail from the DAC at code 13
+* Code 13 is 185 uA at nominal iref, the current at which the margin has
+* always been judged, so the row keeps its meaning across DAC changes.
 VP       cp       0        dc {vdd} ac 0.5 0
 VN       cn       0        dc {vdd} ac 0.5 180
 XCORE    cp       cn       tail     0        osc_core
-XDAC     tail     iref     nbias    0 1 0 0 0 hi 0  osc_tail_dac
+XDAC     tail     iref     nbias    0 hi hi 0 hi hi 0  osc_tail_dac
 VHI      hi       0        {vddh}
 IREF     0        iref     10u
 
@@ -40,5 +42,8 @@ let m = margin
 let q = qind
 echo "startup_margin = $&m"
 echo "q_ind = $&q"
+op
+let itail = (-i(VP)-i(VN))*1e6
+echo "tail_ua = $&itail"
 .endc
 .end

@@ -11,10 +11,13 @@ XCORE   tank_p   tank_n   tail     vss      osc_core
 XBANK   tank_p   tank_n   bk4 bk3 bk2 bk1 bk0 vdd vss  osc_cap_bank
 XDAC    tail     iref     nbias    sw4 sw3 sw2 sw1 sw0 sw_base vss  osc_tail_dac
 
-* tank wiring, estimate
-CWP     tank_p   vss      60f
-CWN     tank_n   vss      60f
-CWT     tail     vss      40f
+* wiring between blocks, estimate
+* The core, bank and DAC carry their own wiring in their extracted netlists.
+* What is left is about 150 um a side of tank line from the core and bank to
+* the inductors, detector and buffer, and 50 um of tail line to the DAC.
+CWP     tank_p   vss      20f
+CWN     tank_n   vss      20f
+CWT     tail     vss      10f
 
 * amplitude loop
 XDET    tank_p   tank_n   vdd      det      ref      det_en   nbias    vddh  vss  osc_peak_detector

@@ -1,0 +1,104 @@
+tail code range: the tank below the trip at code 0 and above it at code 29
+* ----------------------------------------------------------------------------
+* range.sp    loop decision at both ends of the tail code range
+* ----------------------------------------------------------------------------
+.include $ROOT/ip/osc_inductor.spice
+
+.param code  = 0
+.param bank  = 16
+.param rbit  = 100
+
+* ----------------------------------------------------------------------------
+* Supplies and bias block
+* ----------------------------------------------------------------------------
+VDD      vdd      0        {vdd}
+VDDH     vddh     0        {vddh}
+VBG      bg       0        0.6
+XRBG     bg       bgs      0        rsil     w=0.5u   l=428u
+VBGS     bgs      0        0
+FREF     vddh     iref     VBGS     0.1
+RREF     vddh     iref     10meg
+
+* ----------------------------------------------------------------------------
+* Tail and bank codes as logic levels
+* ----------------------------------------------------------------------------
+VS4      s4_s     0        {vddh*floor(code/16)}
+VS3      s3_s     0        {vddh*(floor(code/8)-2*floor(code/16))}
+VS2      s2_s     0        {vddh*(floor(code/4)-2*floor(code/8))}
+VS1      s1_s     0        {vddh*(floor(code/2)-2*floor(code/4))}
+VS0      s0_s     0        {vddh*(code-2*floor(code/2))}
+RS4      s4_s     s4       {rbit}
+RS3      s3_s     s3       {rbit}
+RS2      s2_s     s2       {rbit}
+RS1      s1_s     s1       {rbit}
+RS0      s0_s     s0       {rbit}
+VB4      b4       0        {vddh*floor(bank/16)}
+VB3      b3       0        {vddh*(floor(bank/8)-2*floor(bank/16))}
+VB2      b2       0        {vddh*(floor(bank/4)-2*floor(bank/8))}
+VB1      b1       0        {vddh*(floor(bank/2)-2*floor(bank/4))}
+VB0      b0       0        {vddh*(bank-2*floor(bank/2))}
+
+* ----------------------------------------------------------------------------
+* Tank, core, DAC and loads as in osc_top
+* ----------------------------------------------------------------------------
+XLP      vdd      tank_p   0        osc_inductor
+XLN      vdd      tank_n   0        osc_inductor
+XCORE    tank_p   tank_n   tail     0        osc_core
+XBANK    tank_p   tank_n   b4 b3 b2 b1 b0 vdd 0  osc_cap_bank
+XDAC     tail     iref     nbias    s4 s3 s2 s1 s0 vddh 0  osc_tail_dac
+XBUF     tank_p   tank_n   lo_p     lo_n     nbias    vddh     vddh  0  osc_buffer
+CLP      lo_p     0        50f
+CLN      lo_n     0        50f
+CWP      tank_p   0        60f      $ tank wiring, as in osc_top
+CWN      tank_n   0        60f
+CWT      tail     0        40f
+
+* 1 mV differential imbalance at the start
+IKICK    tank_n   tank_p   pwl(0 0 1n 0 1.005n 28u 1.025n 28u 1.03n 0)
+
+* ----------------------------------------------------------------------------
+* Detector and comparator as in the loop
+* ----------------------------------------------------------------------------
+Venable  enable_s 0        {vddh}
+Renable  enable_s enable_in 100
+Xenable  det_en   enable_in vddh    0        sg13g2_buf_1
+Vclock   clock_s  0        pulse(0 {vddh} 25n 1n 1n 24n 50n)
+Rclock   clock_s  clk_ref  100
+Xgate    clk_comp clk_ref  det_en   vddh     0        sg13g2_lgcp_1
+Xdetector tank_p tank_n vdd det ref det_en nbias vddh 0  osc_peak_detector
+Xcompare det ref clk_comp comp vddh 0  osc_comparator
+Xcomp_in comp_cell comp    vddh     0        sg13g2_buf_1
+CWD      det      0        10f
+CWR      ref      0        10f
+
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+save v(tank_p) v(tank_n) v(comp) v(vddh)
+
+* ----------------------------------------------------------------------------
+* Both ends of the range
+* ----------------------------------------------------------------------------
+* The decision at the 125 ns edge comes after 120 ns of start-up, ten times
+* the start-up time at the calibrated code.
+foreach end 0 29
+  alterparam code = $end
+  reset
+  tran 20p 148n
+  let diff = v(tank_p) - v(tank_n)
+  meas tran diff_pp pp diff from=100n to=125n > /dev/null
+  meas tran level find v(comp) at=148n > /dev/null
+  meas tran rail find v(vddh) at=148n > /dev/null
+  set amp_text = "$&diff_pp"
+  set level_text = "$&level"
+  set rail_text = "$&rail"
+  destroy all
+  setplot const
+  let amplitude = $amp_text / 2 * 1000
+  let above = $level_text gt $rail_text / 2
+  echo "amp_code{$end}_mv = $&amplitude"
+  echo "above_code{$end} = $&above"
+end
+.endc
+.end

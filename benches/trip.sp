@@ -1,0 +1,144 @@
+loop trip amplitude of the detector and comparator on a driven tank
+* ----------------------------------------------------------------------------
+* trip.sp    trip amplitude as the calibration loop sees it
+* ----------------------------------------------------------------------------
+.include $ROOT/ip/osc_inductor.spice
+
+.param drive        = 100u       $ differential drive current, peak
+.param enable       = 1          $ det_en level
+.param tank_current = 93u        $ half the calibrated tail current
+.param tank_cap     = 990f       $ resonates the inductors near 1.5 GHz
+
+* ----------------------------------------------------------------------------
+* Supplies and bias block
+* ----------------------------------------------------------------------------
+Vcore    vdd      0        {vdd}
+Vhigh    vddh     0        {vddh}
+
+* 0.6 V across rsil, copied at a tenth
+VBG      bg       0        0.6
+XRBG     bg       bgs      0        rsil     w=0.5u   l=428u
+VBGS     bgs      0        0
+FREF     vddh     iref     VBGS     0.1
+RREF     vddh     iref     10meg
+
+* tail DAC for nbias, tail held at the core's common source
+XDAC     tail     iref     nbias    0 0 0 0 0 vddh 0  osc_tail_dac
+Vtail    tail     0        0.35
+
+* ----------------------------------------------------------------------------
+* Tank
+* ----------------------------------------------------------------------------
+* A sine current into the loaded tank stands for the pair, so the detector's
+* peak currents load the tank as they do in the loop.
+XLP      vdd      tank_p   0        osc_inductor
+XLN      vdd      tank_n   0        osc_inductor
+CTP      tank_p   0        {tank_cap}
+CTN      tank_n   0        {tank_cap}
+ITP      tank_p   0        {tank_current}
+ITN      tank_n   0        {tank_current}
+IDRIVE   tank_p   tank_n   dc 0 sin(0 {drive} 1.5g 0 0 0)
+
+* ----------------------------------------------------------------------------
+* Detector enable and gated comparator clock
+* ----------------------------------------------------------------------------
+Venable  enable_s 0        {enable*vddh}
+Renable  enable_s enable_in 100
+Xenable  det_en   enable_in vddh    0        sg13g2_buf_1
+Vclock   clock_s  0        pulse(0 {vddh} 18n 1n 1n 24n 50n)
+Rclock   clock_s  clk_ref  100
+Xgate    clk_comp clk_ref  det_en   vddh     0        sg13g2_lgcp_1
+
+* ----------------------------------------------------------------------------
+* Detector, comparator and the logic's input buffer
+* ----------------------------------------------------------------------------
+Xdetector tank_p tank_n vdd det ref det_en nbias vddh 0  osc_peak_detector
+Xcompare det ref clk_comp comp vddh 0  osc_comparator
+Xcomp_in comp_cell comp    vddh     0        sg13g2_buf_1
+CWD      det      0        10f      $ wiring, as in osc_top
+CWR      ref      0        10f
+
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+save v(tank_p) v(tank_n) v(det) v(ref) v(comp) v(vddh) v(vdd) v(xdetector.threshold)
+
+* ----------------------------------------------------------------------------
+* Bisection on the drive
+* ----------------------------------------------------------------------------
+* The decision falls at the gated edge at 18 ns, after the tank has settled
+* for eight envelope time constants and det for eight of its own, and comp
+* is read 6 ns later, as the logic reads it at the next edge.
+let low = 70u
+let high = 134u
+let amp_low = 0
+let amp_high = 0
+let error_low = 0
+let error_high = 0
+let trial = 0
+while trial < 7
+  let value = (low + high) / 2
+  alterparam drive = $&value
+  reset
+  tran 20p 24n
+  let diff = v(tank_p) - v(tank_n)
+  meas tran diff_pp pp diff from=9n to=18n > /dev/null
+  let gap = v(det) - v(ref)
+  meas tran gap_mean avg gap from=12n to=17.8n > /dev/null
+  meas tran level find v(comp) at=24n > /dev/null
+  meas tran rail find v(vddh) at=24n > /dev/null
+  meas tran threshold avg v(xdetector.threshold) from=12n to=17.8n > /dev/null
+  meas tran core avg v(vdd) from=12n to=17.8n > /dev/null
+  set amp_text = "$&diff_pp"
+  set level_text = "$&level"
+  set rail_text = "$&rail"
+  set gap_text = "$&gap_mean"
+  set threshold_text = "$&threshold"
+  set core_text = "$&core"
+  destroy all
+  setplot const
+  let amplitude = $amp_text / 2
+  let above = $level_text gt $rail_text / 2
+  let gap = $gap_text
+  let threshold_mv = ($threshold_text - $core_text) * 1000
+  echo "trial $&trial drive $&value amplitude $&amplitude above $&above"
+  if above
+    let high = value
+    let amp_high = amplitude
+    let error_high = gap
+  else
+    let low = value
+    let amp_low = amplitude
+    let error_low = gap
+  end
+  let trial = trial + 1
+end
+
+* A bracket end that was never crossed leaves its amplitude at zero, and the
+* trip then reads far outside every window.
+let trip = (amp_low + amp_high) / 2 * 1000
+let offset = (error_low + error_high) / 2 * 1000
+
+* ----------------------------------------------------------------------------
+* Amplitude rise when det_en falls
+* ----------------------------------------------------------------------------
+let value = (low + high) / 2
+alterparam drive = $&value
+alterparam enable = 0
+reset
+tran 20p 24n
+let diff = v(tank_p) - v(tank_n)
+meas tran diff_pp pp diff from=9n to=18n > /dev/null
+set amp_text = "$&diff_pp"
+destroy all
+setplot const
+let unloaded = $amp_text / 2 * 1000
+let unload = (unloaded / trip - 1) * 100
+
+echo "trip_mv = $&trip"
+echo "unload_pct = $&unload"
+echo "offset_at_trip_mv = $&offset"
+echo "threshold_mv = $&threshold_mv"
+.endc
+.end

@@ -1,0 +1,257 @@
+# ----------------------------------------------------------------------------
+# osc_tail_dac.py    tail DAC unit array, switches and bias filter
+# ----------------------------------------------------------------------------
+import klayout.db as db
+
+# ----------------------------------------------------------------------------
+# Placement of the unit array
+# ----------------------------------------------------------------------------
+# R iref diode, B base, 4 to 0 the bits, - a dummy. Top row first, one
+# character a unit. Every group has its centroid on the centre unit, and a
+# ring of dummies is added around the plan.
+PLAN = """
+4 3 4 B B B 2 B 4 4 4 3 3 4 B
+2 1 4 3 4 3 4 2 B 4 2 4 B 4 B
+4 4 3 B 4 B B 4 2 4 3 4 B 3 B
+4 1 4 B 3 B 0 R - 4 4 4 B B 2
+3 4 3 1 3 - R B R 0 3 1 3 4 3
+2 B B 4 4 4 0 R - B 3 B 4 1 4
+B 3 B 4 3 4 2 4 B B 4 B 3 4 4
+B 4 B 4 2 4 B 2 4 3 4 3 4 1 2
+B 4 3 3 4 4 4 B 2 B B B 4 3 4
+"""
+
+# drain net and its M2 track slot in each row
+NETS = {"R": "iref", "B": "db", "4": "d4", "3": "d3", "2": "d2", "1": "d1", "0": "d0"}
+SLOTS = ["iref", "db", "d4", "d3", "d2", "d1", "d0"]
+UNITS = {"R": 4, "B": 35, "4": 48, "3": 24, "2": 12, "1": 6, "0": 3, "-": 3}
+
+# switch of each drain net: gate port, PCell width and fingers, origin x
+SWITCHES = [("db", "sw_base", "20u", 4, 60000),
+            ("d4", "sw4",     "16u", 4, 65000),
+            ("d3", "sw3",     "8u",  2, 70000),
+            ("d2", "sw2",     "4u",  1, 74000),
+            ("d1", "sw1",     "2u",  1, 77000),
+            ("d0", "sw0",     "1u",  1, 80000)]
+
+# ----------------------------------------------------------------------------
+# Geometry in nm
+# ----------------------------------------------------------------------------
+PITCH_X   = 5000       # unit pitch along a row
+PITCH_Y   = 8000       # row pitch
+TRACK_Y   = 3200       # first M2 track above the unit's active
+TRACK_DY  = 500
+STRIP_Y   = 2400       # gate poly strip, 0.4 um tall
+TIE_Y     = -1200      # substrate tie below each row, 0.5 um tall
+TIE_LEFT  = -3900
+TIE_RIGHT = 84900
+VSS_X     = -4000      # M1 vss spine, 1 um wide
+IREF_X    = -2700      # M3 iref bus, 0.5 um wide
+NBIAS_X   = -1700      # M3 nbias spine, 0.5 um wide
+BUS_X     = 86000      # first M3 drain bus, 1 um pitch
+SWITCH_Y  = -11000     # switch active bottom
+STRAP_Y   = -5400      # first switch strap, 0.5 um pitch
+RSIL_AT   = (-6500, 46000)
+CMIM_AT   = (-28200, 4000)
+CMIM_SIDE = 20000
+
+LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0),
+          "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0),
+          "m3": (30, 0), "via3": (49, 0), "m4": (50, 0), "via4": (66, 0),
+          "m5": (67, 0), "topvia1": (125, 0), "tm1": (126, 0)}
+
+layout = db.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+top = layout.create_cell("osc_tail_dac")
+
+
+def box(name, x1, y1, x2, y2):
+    top.shapes(layout.layer(*LAYERS[name])).insert(db.Box(x1, y1, x2, y2))
+
+
+def square(name, x, y, half):
+    box(name, x - half, y - half, x + half, y + half)
+
+
+def via1(x, y):
+    square("m1", x, y, 145)
+    square("via1", x, y, 95)
+    square("m2", x, y, 145)
+
+
+def via2(x, y):
+    square("via2", x, y, 95)
+    square("m3", x, y, 145)
+
+
+def label(name, text, x, y, half=100):
+    number = LAYERS[name][0]
+    top.shapes(layout.layer(number, 2)).insert(db.Box(x - half, y - half, x + half, y + half))
+    top.shapes(layout.layer(number, 25)).insert(db.Text(text, x, y))
+
+
+def pcell(name, x, y, **params):
+    cell = layout.create_cell(name, "SG13_dev", params)
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, y)))
+    return cell
+
+
+def extents(cell, name):
+    region = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name])))
+    return sorted((shape.bbox().left, shape.bbox().right) for shape in region.each())
+
+# ----------------------------------------------------------------------------
+# Unit array
+# ----------------------------------------------------------------------------
+
+rows = [line.split() for line in PLAN.strip().splitlines()][::-1]
+for kind, count in UNITS.items():
+    spots = [(c, r) for r, line in enumerate(rows) for c, mark in enumerate(line) if mark == kind]
+    centre = [sum(spot[axis] for spot in spots) for axis in (0, 1)]
+    assert len(spots) == count and centre == [7 * count, 4 * count], kind
+
+unit = layout.create_cell("nmos", "SG13_dev", {"w": "2u", "l": "4u", "ng": 1})
+spans = {net: [None, None] for net in SLOTS}
+reach = {}
+for r in range(11):
+    y0 = r * PITCH_Y
+    for c in range(17):
+        x0 = c * PITCH_X
+        inner = 0 < r < 10 and 0 < c < 16
+        mark = rows[r - 1][c - 1] if inner else "-"
+        top.insert(db.CellInstArray(unit.cell_index(), db.Trans(x0, y0)))
+        box("m1", x0 + 70, y0 - 650, x0 + 230, y0)
+
+        # Dummy gates go to vss, not nbias, so that LVS drops the dummies
+        # as shorted devices and the schematic needs none.
+        if mark == "-":
+            box("m1", x0 + 4450, y0 - 650, x0 + 4610, y0)
+            box("poly", x0 + 340, y0 - 600, x0 + 4340, y0 - 180)
+            box("cont", x0 + 2260, y0 - 530, x0 + 2420, y0 - 370)
+            box("m1", x0 + 2210, y0 - 650, x0 + 2470, y0 - 320)
+            continue
+
+        # unit: gate to the row strip, drain to its track
+        net = NETS[mark]
+        track = y0 + TRACK_Y + TRACK_DY * SLOTS.index(net)
+        box("poly", x0 + 340, y0 + 2180, x0 + 4340, y0 + STRIP_Y)
+        box("m1", x0 + 4450, y0 + 2000, x0 + 4610, track)
+        via1(x0 + 4530, track)
+        lowest, highest = spans[net]
+        spans[net] = [min(lowest or track, track), max(highest or track, track)]
+        left, right = reach.get((net, r), (x0 + 4385, x0 + 4675))
+        reach[(net, r)] = (min(left, x0 + 4385), max(right, x0 + 4675))
+
+# gate strips, each contacted at its left end
+for r in range(1, 10):
+    y0 = r * PITCH_Y
+    box("poly", -1000, y0 + STRIP_Y, 15 * PITCH_X + 4340, y0 + STRIP_Y + 400)
+    box("cont", -930, y0 + STRIP_Y + 120, -770, y0 + STRIP_Y + 280)
+    box("m1", NBIAS_X + 50, y0 + STRIP_Y + 60, -700, y0 + STRIP_Y + 340)
+    box("m2", NBIAS_X, y0 + STRIP_Y, NBIAS_X + 500, y0 + STRIP_Y + 400)
+    via1(NBIAS_X + 250, y0 + STRIP_Y + 200)
+    via2(NBIAS_X + 250, y0 + STRIP_Y + 200)
+
+# substrate ties under every row and above the last
+for r in range(12):
+    y0 = r * PITCH_Y + TIE_Y
+    box("activ", TIE_LEFT, y0, TIE_RIGHT, y0 + 500)
+    box("psd", TIE_LEFT - 30, y0 - 30, TIE_RIGHT + 30, y0 + 530)
+    box("m1", VSS_X, y0 - 50, TIE_RIGHT, y0 + 550)
+    for x in range(TIE_LEFT + 200, TIE_RIGHT - 200, 1000):
+        box("cont", x, y0 + 170, x + 160, y0 + 330)
+box("m1", VSS_X, TIE_Y - 50, VSS_X + 1000, 11 * PITCH_Y + TIE_Y + 550)
+label("m1", "vss", VSS_X + 500, 5 * PITCH_Y)
+
+# ----------------------------------------------------------------------------
+# Drain tracks and buses
+# ----------------------------------------------------------------------------
+# iref leaves to the left beside the filter, the other nets to the right.
+
+buses = {net: BUS_X + 1000 * k + 250 for k, net in enumerate(SLOTS[1:])}
+buses["iref"] = IREF_X + 250
+for (net, r), (left, right) in sorted(reach.items()):
+    track = r * PITCH_Y + TRACK_Y + TRACK_DY * SLOTS.index(net)
+    x = buses[net]
+    box("m2", min(left, x - 250), track - 130, max(right, x + 250), track + 130)
+    via2(x, track)
+
+# ----------------------------------------------------------------------------
+# Switches
+# ----------------------------------------------------------------------------
+# Even diffusion columns take the bit's drain net, odd ones the tail.
+
+tail_ends = []
+for k, (net, gate, width, fingers, origin) in enumerate(SWITCHES):
+    cell = pcell("nmos", origin, SWITCH_Y, w=width, l="0.13u", ng=fingers)
+    height = cell.bbox().top - 180
+    strap = STRAP_Y + 500 * k
+    columns = [(left + right) // 2 + origin for left, right in extents(cell, "m1")]
+    for j, x in enumerate(columns):
+        if j % 2 == 0:
+            box("m1", x - 80, SWITCH_Y + height, x + 80, strap)
+            via1(x, strap)
+        else:
+            box("m1", x - 80, SWITCH_Y - 850, x + 80, SWITCH_Y)
+            via1(x, SWITCH_Y - 850)
+            tail_ends.append(x)
+    box("m2", columns[0] - 145, strap - 130, buses[net] + 250, strap + 130)
+    via2(buses[net], strap)
+    spans[net][0] = strap
+
+    # gate fingers to a bar, contacted left of the device
+    fingers_x = [(left + origin, right + origin) for left, right in extents(cell, "poly")]
+    for left, right in fingers_x:
+        box("poly", left, SWITCH_Y - 1300, right, SWITCH_Y - 180)
+    box("poly", origin - 1100, SWITCH_Y - 1700, fingers_x[-1][1], SWITCH_Y - 1300)
+    box("cont", origin - 1030, SWITCH_Y - 1580, origin - 870, SWITCH_Y - 1420)
+    box("m1", origin - 1700, SWITCH_Y - 1640, origin - 820, SWITCH_Y - 1360)
+    via1(origin - 1500, SWITCH_Y - 1500)
+    box("m2", origin - 1750, SWITCH_Y - 1750, origin - 1250, SWITCH_Y - 1250)
+    label("m2", gate, origin - 1500, SWITCH_Y - 1500)
+
+box("m2", tail_ends[0] - 145, SWITCH_Y - 1000, tail_ends[-1] + 145, SWITCH_Y - 700)
+label("m2", "tail", (tail_ends[0] + tail_ends[-1]) // 2, SWITCH_Y - 850)
+for net in SLOTS[1:]:
+    lowest, highest = spans[net]
+    x = buses[net]
+    box("m3", x - 250, lowest - 145, x + 250, highest + 145)
+
+# ----------------------------------------------------------------------------
+# Bias filter
+# ----------------------------------------------------------------------------
+# rsil from iref up to nbias, cmim from nbias down to vss
+
+rsil_x, rsil_y = RSIL_AT
+pcell("rsil", rsil_x, rsil_y, w="1u", l="40u")
+box("m2", rsil_x + 20, rsil_y - 330, IREF_X + 500, rsil_y - 70)
+via1(rsil_x + 500, rsil_y - 200)
+via2(IREF_X + 250, rsil_y - 200)
+top_contact = rsil_y + 40200
+box("m2", rsil_x + 20, top_contact - 130, NBIAS_X + 500, top_contact + 130)
+via1(rsil_x + 500, top_contact)
+via2(NBIAS_X + 250, top_contact)
+lowest, highest = spans["iref"]
+box("m3", IREF_X, min(lowest, rsil_y - 200) - 145, IREF_X + 500, max(highest, rsil_y - 200) + 145)
+box("m3", NBIAS_X, PITCH_Y + STRIP_Y, NBIAS_X + 500, top_contact + 145)
+label("m3", "iref", IREF_X + 250, rsil_y - 2000)
+label("m3", "nbias", NBIAS_X + 250, rsil_y)
+
+cmim_x, cmim_y = CMIM_AT
+pcell("cmim", cmim_x, cmim_y, w="20u", l="20u")
+
+# bottom plate to the vss spine
+box("m5", cmim_x + CMIM_SIDE, cmim_y + 1500, VSS_X + 1000, cmim_y + 2500)
+for name, half in (("via4", 95), ("m4", 300), ("via3", 95), ("m3", 300), ("via2", 95), ("m2", 300), ("via1", 95)):
+    square(name, VSS_X + 500, cmim_y + 2000, half)
+
+# top plate to the nbias spine
+tap_y = cmim_y + 8800
+box("tm1", cmim_x + CMIM_SIDE - 1000, tap_y - 820, NBIAS_X + 1070, tap_y + 820)
+square("topvia1", NBIAS_X + 250, tap_y, 210)
+square("m5", NBIAS_X + 250, tap_y, 310)
+for name, half in (("via4", 95), ("m4", 250), ("via3", 95)):
+    square(name, NBIAS_X + 250, tap_y, half)
+
+layout.write(output)

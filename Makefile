@@ -6,7 +6,7 @@ CORNER  ?= tt
 PYTHON  ?= python3
 BUILD   := build
 
-.PHONY: all logic logic-bench layout whole bench test clean
+.PHONY: all logic logic-bench layout whole bench crossings test clean
 
 all: logic
 
@@ -49,15 +49,46 @@ whole: logic
 bench: logic
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# every bench once at every crossing, recorded in doc/crossings.rst
+# Each crossing runs from its own copy of the configuration, because a
+# configuration's run folder is emptied by every run of it.
+CROSSINGS := ss_cold_bcs tt_cold_bcs ff_cold_bcs ff_hot_low ff_hot_wcs ss_hot_wcs \
+             tt_core_high tt_core_low
+CROSSING_BENCHES := core dac bank buffer detector comparator trip range tuning whole
+
+crossings: $(CROSSINGS:%=$(BUILD)/crossings/%.txt)
+
+$(BUILD)/crossings/%.txt: logic layout
+	mkdir -p $(dir $@)
+	cp signoff/crossings.toml $(BUILD)/crossings/x_$*.toml
+	rm -f $@.part
+	for bench in $(CROSSING_BENCHES); do \
+	  signoff sim $(BUILD)/crossings/x_$*.toml $$bench --corner $* --samples 0 >> $@.part 2>&1 \
+	    || echo "$$bench $*: run failed" >> $@.part; \
+	done
+	mv $@.part $@
+
 # ----------------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------------
-test: logic
+# The configurations run side by side, and each log is printed when all
+# have ended.
+CONFIGS = $(filter-out %.limits.toml %.inc.toml,$(wildcard signoff/*.toml))
+
+test: logic layout
 	$(PYTHON) -m pytest -q
-	for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run $$config || exit 1; \
-	done
+	mkdir -p $(BUILD)/logs
+	status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config > $(BUILD)/logs/$$(basename $$config .toml).log 2>&1 & \
+	  pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	  echo "==== signoff run $$config"; \
+	  cat $(BUILD)/logs/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf $(BUILD)

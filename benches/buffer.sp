@@ -12,9 +12,9 @@ VQ       tq       0        {vdd}
 
 * nbias from a 10 uA diode for each copy
 IREF     0        iref     10u
-XMD      iref     iref     0        0        sg13_lv_nmos  w=8u  l=4u    ng=4
+XMD      iref     iref     0        0        sg13_lv_nmos  w=4u  l=2u    ng=4
 IREFQ    0        irefq    10u
-XMDQ     irefq    irefq    0        0        sg13_lv_nmos  w=8u  l=4u    ng=4
+XMDQ     irefq    irefq    0        0        sg13_lv_nmos  w=4u  l=2u    ng=4
 
 * swinging copy and quiet copy
 VDDH     vddh     0        {vddh}

@@ -25,7 +25,7 @@ XRbias       bandgap     bias_sense   0      rsil  w=1u  l=8570u   $ 60 kOhm of 
 Vbias_sense  bias_sense  0            0
 Firef        0           nbias        Vbias_sense  1
 Rbias_out    nbias       0            10meg
-XMbias_diode nbias       nbias        0      0     sg13_lv_nmos  w=8u  l=4u    ng=4
+XMbias_diode nbias       nbias        0      0     sg13_lv_nmos  w=4u  l=2u    ng=4
 
 * ----------------------------------------------------------------------------
 * Tank drive

@@ -49,9 +49,9 @@ XDAC     tail     iref     nbias    s4 s3 s2 s1 s0 vddh 0  osc_tail_dac
 XBUF     tank_p   tank_n   lo_p     lo_n     nbias    vddh     vddh  0  osc_buffer
 CLP      lo_p     0        50f
 CLN      lo_n     0        50f
-CWP      tank_p   0        60f      $ tank wiring, as in osc_top
-CWN      tank_n   0        60f
-CWT      tail     0        40f
+CWP      tank_p   0        20f      $ wiring between blocks, as in osc_top
+CWN      tank_n   0        20f
+CWT      tail     0        10f
 
 * 1 mV differential imbalance at the start
 IKICK    tank_n   tank_p   pwl(0 0 1n 0 1.005n 28u 1.025n 28u 1.03n 0)

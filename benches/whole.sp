@@ -10,8 +10,8 @@
 .param bank      = 19
 .param treset    = 50n
 .param tenable   = 100n
-.param toff      = 1.6u
-.param ton       = 1.7u
+.param toff      = 1.55u
+.param ton       = 1.61u
 .param cload     = 50f
 .param rsource   = 100
 .param tedge     = 1n
@@ -81,7 +81,7 @@ set wr_singlescale
 set wr_vecnames
 save v(xtop.tank_p) v(xtop.tank_n) v(lo_p) v(lo_n) v(clk_ref) v(rst_n) v(en)
 + v(tail4) v(tail3) v(tail2) v(tail1) v(tail0) v(cal_done) v(vdd) v(vddh) i(VDD) i(VDDH)
-tran 20p 2.0u
+tran 20p 1.83u
 let tank = v(xtop.tank_p) - v(xtop.tank_n)
 let lo = v(lo_p) - v(lo_n)
 let idd = -i(VDD)

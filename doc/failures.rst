@@ -79,3 +79,89 @@ then span 168.8 to 237.3 mV and meet the row, with little margin left at
 either end. Sinks of four times the area were tried as well, and were
 dropped, because they raised the tank load from 85 to 128 fF and did not
 reduce the spread.
+
+9. Start-up margin judged at the base current
+---------------------------------------------
+
+The core bench tied the DAC's code pins to a node named 1, which no source
+drives, so every switch but the base stayed off and the row
+core_startup_margin was judged at about 123 uA, not at code 8. The pins now
+take the switch level, and the bench runs at code 13, 185 uA at nominal
+iref, where the margin reads 1.88 at tt and 1.42 at ff_hot on the extracted
+core.
+
+10. Detector threshold 30 % high after the unit change
+------------------------------------------------------
+
+With the DAC unit at 2 um fingers, the detector's threshold mirror kept
+8 um fingers. The narrow-width shift between the two made I_th about 30 %
+high, and the threshold read 84.5 mV instead of 64 mV in the trip bench.
+Every copy of nbias now uses fingers of the unit's width.
+
+11. Comparison taken as a redirection in the trip bench
+-------------------------------------------------------
+
+In ngspice's control language ``>`` inside ``let`` is an output
+redirection, so the first trip bench read every trial as above target and
+printed a trip of 48.6 mV. The comparison is written ``gt``.
+
+12. Slow nbias after a code change
+----------------------------------
+
+With a DAC unit of 2 x 4 um, nbias carried about 17 pF of gate on the
+diode's 110 uS, a recovery time constant near 155 ns. Each time the
+switches closed, the units' gate charge moved nbias. After the wake-up of
+``whole`` the amplitude overshot to 234 mV and was still 206 mV 275 ns
+later, so the final window read 211.7 mV against a settled 199 mV, and the
+search's trials were read before the tail current had settled. The unit is
+now 1 x 2 um, which cuts the recovery about four times. The trip's sigma
+stayed at 5.55 mV over 30 samples, because other offsets dominate it.
+
+13. Bank step after the unit rewrite
+------------------------------------
+
+Written as unit MIMs, the bank's largest step read 15.4 fF at ss_cold,
+over the 15 fF row. Every bit had one fixed pair of pull devices, so the
+small bits carried more parasitic per unit. Switch and pulls now scale
+with the bit's unit count. Pull-ups of 0.3/0.5 um scaled with the bit
+loaded the off nodes to a Q of 10, and 0.15/2 um units are used instead.
+The first extraction also put 35 fF of tank_p to tank_n coupling into the
+fixed plates, which sat under the opposite plane, and the fixed units now
+face each way in equal numbers.
+
+14. Whole-circuit run time with the drawn arrays
+------------------------------------------------
+
+The first drawn bank gave each MIM unit its own switch and pulls, 155 MOS
+devices, and with the 138 of the DAC ``whole`` took 18 min on one core.
+Nine tenths of that time is the loading of devices, at a time step of
+15 ps that the tank sets. Magic extracts a multi-finger device finger by
+finger, so each bank device is now one wide finger, 25 in all. The run
+after calibration was also shortened by 0.17 us.
+
+15. Tank too capacitive once extracted
+--------------------------------------
+
+With the extracted bank and core, code 0 of the bank gave 1509.7 MHz at tt
+and 1488.4 MHz at ss_cold, so 1500 MHz was out of reach at ss_cold. The
+bank's fixed part was cut to re-centre the range.
+
+16. Trip low at ss_cold
+-----------------------
+
+The loop's trip reads 181.3 mV at ss_cold against 188.7 mV at tt and
+188.2 mV at ff_hot. Runs at other vddh show the cause: at ss_cold with
+vddh at 1.32 V the trip is 188.2 mV, and at tt with 1.08 V it is 180.5 mV,
+because the threshold current falls with the drain voltage of its PMOS
+source. An R_th of 0.5 um width, to match the bias block's resistor, gave
+178.9 mV at ss_cold, and PMOS devices of 4 um length gave 182.5 mV. Neither
+was kept, and the row stays open.
+
+17. DRC of the drawn blocks
+---------------------------
+
+Dummies with their gates on nbias were kept in LVS as extra devices, so
+their gates are tied to vss. Small Metal1 pads under the DAC's switch gate
+contacts broke M1.d. In the bank, an n-well over 3 um each way grew a
+buried layer whose union with the tie's left a neck under 1 um (NBL.a),
+and the tie is drawn without it.

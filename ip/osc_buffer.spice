@@ -16,9 +16,9 @@ XRN     vddh    lo_n    vss          rsil          w=0.5u  l=142u
 * source sinks from nbias
 * sink sets the current, not the swing
 XKP     sp      en      kp     vss   sg13_lv_nmos  w=10u   l=0.13u  ng=2
-XIP     kp      nbias   vss    vss   sg13_lv_nmos  w=56u   l=4u     ng=28
+XIP     kp      nbias   vss    vss   sg13_lv_nmos  w=28u   l=2u     ng=28
 XKN     sn      en      kn     vss   sg13_lv_nmos  w=10u   l=0.13u  ng=2
-XIN     kn      nbias   vss    vss   sg13_lv_nmos  w=56u   l=4u     ng=28
+XIN     kn      nbias   vss    vss   sg13_lv_nmos  w=28u   l=2u     ng=28
 
 * source bypass, 1 pF a side
 XCP     sp      vss                  cap_cmim      w=26u   l=26u

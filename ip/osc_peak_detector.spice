@@ -19,9 +19,9 @@ XChold_ref      ref    vss        cap_cmim   w=18u   l=18u                      
 * ----------------------------------------------------------------------------
 * Sinks
 * ----------------------------------------------------------------------------
-XMsink_det      sink_det  nbias   vss       vss  sg13_lv_nmos  w=6u    l=4u    ng=3   $ 7.5 uA, pair's whole sink, 24 um2
+XMsink_det      sink_det  nbias   vss       vss  sg13_lv_nmos  w=3u    l=2u    ng=3   $ 7.5 uA, pair's whole sink, 6 um2
 XMswitch_det    det       det_en  sink_det  vss  sg13_lv_nmos  w=2u    l=0.13u ng=1   $ 1 mV drop
-XMsink_ref      sink_ref  nbias   vss       vss  sg13_lv_nmos  w=6u    l=4u    ng=3   $ 7.5 uA, replica alone, 24 um2
+XMsink_ref      sink_ref  nbias   vss       vss  sg13_lv_nmos  w=3u    l=2u    ng=3   $ 7.5 uA, replica alone, 6 um2
 XMswitch_ref    ref       det_en  sink_ref  vss  sg13_lv_nmos  w=2u    l=0.13u ng=1   $ 1 mV drop
 
 * ----------------------------------------------------------------------------
@@ -31,7 +31,7 @@ XMswitch_ref    ref       det_en  sink_ref  vss  sg13_lv_nmos  w=2u    l=0.13u n
 * resistors. The copy's drain would sit 0.4 V above the diode's, and the
 * mirror's output conductance would then move I_th by 30 % over the corners.
 * A cascode biased from a stacked diode holds that drain at the diode's V_DS.
-XMmirror        mirror_drain  nbias      vss           vss   sg13_lv_nmos  w=32u  l=4u     ng=16   $ 40 uA, 128 um2 for offset
+XMmirror        mirror_drain  nbias      vss           vss   sg13_lv_nmos  w=16u  l=2u     ng=16   $ 40 uA, 32 um2 for offset
 XMcascode       mirror_top    stack_top  mirror_drain  vss   sg13_lv_nmos  w=32u  l=0.5u   ng=8   $ source at the diode's V_DS
 XMswitch_mirror pmos_gate     det_en     mirror_top    vss   sg13_lv_nmos  w=8u   l=0.13u  ng=2
 XMpmos_diode    pmos_gate     pmos_gate  vddh          vddh  sg13_lv_pmos  w=160u l=2u     ng=16  $ W/L 80, weak inversion
@@ -41,13 +41,13 @@ XRthreshold     threshold     vdd        vss           rsil  w=2u  l=460u       
 
 * stacked diode, cascode bias one V_GS above the diode's
 * fed by a plain copy of iref, whose error moves the bias by a few mV only
-XMfeed          feed_gate     nbias      vss           vss   sg13_lv_nmos  w=8u   l=4u     ng=4   $ 10 uA, uncascoded
+XMfeed          feed_gate     nbias      vss           vss   sg13_lv_nmos  w=4u   l=2u     ng=4   $ 10 uA, uncascoded
 XMswitch_feed   feed_pmos     det_en     feed_gate     vss   sg13_lv_nmos  w=2u   l=0.13u  ng=1
 XMfeed_diode    feed_pmos     feed_pmos  vddh          vddh  sg13_lv_pmos  w=10u  l=1u     ng=2
 XMfeed_source   stack_top     feed_pmos  vddh          vddh  sg13_lv_pmos  w=10u  l=1u     ng=2
 XMfeed_pullup   feed_pmos     det_en     vddh          vddh  sg13_lv_pmos  w=1u   l=0.13u  ng=1   $ off-state hold
 XMstack_top     stack_top     stack_top  stack_mid     vss   sg13_lv_nmos  w=8u   l=0.5u   ng=2   $ as the cascode
-XMstack_bottom  stack_mid     stack_mid  vss           vss   sg13_lv_nmos  w=8u   l=4u     ng=4   $ as the iref diode
+XMstack_bottom  stack_mid     stack_mid  vss           vss   sg13_lv_nmos  w=4u   l=2u     ng=4   $ as the iref diode
 
 * ----------------------------------------------------------------------------
 * Wire load estimates

@@ -12,11 +12,12 @@ FOLDER = os.path.dirname(os.path.abspath(__file__))
 # Capacitor bank
 # ----------------------------------------------------------------------------
 MIM_UNIT    = "cap_cmim      w=2.6u    l=2.6u"
-SWITCH_UNIT = "sg13_lv_nmos  w=1.5u    l=0.13u"
-PULL_DOWN   = "sg13_lv_nmos  w=1.5u    l=0.13u"
-PULL_UP     = "sg13_lv_pmos  w=0.15u   l=2u"
-FIXED_PAIRS = 10
+FIXED_PAIRS = 8
 BITS        = 5
+
+# widths per unit (um)
+SWITCH_UNIT = 1.5
+PULL_UNIT   = 0.15
 
 
 def banner(name, text):
@@ -37,18 +38,23 @@ def fixed_lines():
 
 
 def bit_lines(bit):
-    lines = ["", f"* bit {bit}, {1 << bit} units a side"]
-    for index in range(1 << bit):
-        unit = f"{bit}U{index}"
+    units = 1 << bit
+    switch = f"sg13_lv_nmos  w={SWITCH_UNIT * units:g}u".ljust(24) + "l=0.13u"
+    pull_up = f"sg13_lv_pmos  w={PULL_UNIT * units:g}u".ljust(24) + "l=2u"
+    plural = "s" if units > 1 else ""
+    lines = ["", f"* bit {bit}, {units} unit{plural} a side"]
+    for index in range(units):
         lines += [
             f"XC{bit}P{index:<4d}tank_p  a{bit}                      {MIM_UNIT}",
             f"XC{bit}N{index:<4d}tank_n  b{bit}                      {MIM_UNIT}",
-            f"XS{unit:<6s}a{bit}      bank{bit}   b{bit}      vss     {SWITCH_UNIT}",
-            f"XDA{unit:<5s}a{bit}      bank{bit}   vss     vss     {PULL_DOWN}",
-            f"XDB{unit:<5s}b{bit}      bank{bit}   vss     vss     {PULL_DOWN}",
-            f"XUA{unit:<5s}a{bit}      bank{bit}   vdd     vdd     {PULL_UP}",
-            f"XUB{unit:<5s}b{bit}      bank{bit}   vdd     vdd     {PULL_UP}",
         ]
+    lines += [
+        f"XS{bit}     a{bit}      bank{bit}   b{bit}      vss     {switch}",
+        f"XDA{bit}    a{bit}      bank{bit}   vss     vss     {switch}",
+        f"XDB{bit}    b{bit}      bank{bit}   vss     vss     {switch}",
+        f"XUA{bit}    a{bit}      bank{bit}   vdd     vdd     {pull_up}",
+        f"XUB{bit}    b{bit}      bank{bit}   vdd     vdd     {pull_up}",
+    ]
     return lines
 
 
@@ -59,10 +65,11 @@ def bank_lines():
     lines += [
         "",
         "* switched units",
-        "* Every unit carries its own switch and pulls, so each bit sees the same",
-        "* parasitic per unit. With one pull pair and one multi-finger switch per",
-        "* bit, the small bits carried more parasitic per unit, and the step from",
-        "* 15 to 16 was 1.6 LSB.",
+        "* Each bit has one switch and a pull-down and a pull-up on each side, every",
+        "* one a single finger whose width grows with the bit's unit count, so that",
+        "* each bit sees the same parasitic per unit. Pulls of one size for every bit",
+        "* gave the small bits more parasitic per unit, and the step from 15 to 16",
+        "* was 1.6 LSB.",
         "* The pull-downs share the switch's diffusions in the layout, so they take",
         "* its width. The pull-ups are long and narrow because a stronger one loads",
         "* the off node through its channel and lowers the bank's Q at low codes.",

@@ -11,7 +11,7 @@ FOLDER = os.path.dirname(os.path.abspath(__file__))
 # ----------------------------------------------------------------------------
 # Tail DAC
 # ----------------------------------------------------------------------------
-DAC_UNIT = "sg13_lv_nmos  w=2u    l=4u    ng=1"
+DAC_UNIT = "sg13_lv_nmos  w=1u    l=2u    ng=1"
 DIODE_UNITS = 4
 BASE_UNITS = 35
 LSB_UNITS = 3

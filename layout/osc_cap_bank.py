@@ -7,30 +7,39 @@ import klayout.db as db
 # Floor plan
 # ----------------------------------------------------------------------------
 # One row per switched unit, mirrored about x = 0: tank_p on the left, tank_n on
-# the right, the switch strip on the axis. Bit 0 sits at the bottom next to the
-# pins. The fixed units ride above the switch strips, spread so that every bit
-# has about the same share of them, because a fixed plate couples about 0.13 fF
-# into the switched plate beside it.
+# the right, each bit's switch strip on the axis beside its rows. Bit 0 sits at
+# the bottom next to the pins. The fixed units ride above the switch strips,
+# spread so that every bit has about the same share of them, because a fixed
+# plate couples about 0.13 fF into the switched plate beside it.
 ROW        = 4.2
 BIT_ROWS   = {0: [0], 1: [1, 2], 2: [3, 4, 5, 6], 3: list(range(7, 15)),
               4: list(range(15, 31))}
-FIXED_ROWS = [0, 2, 4, 5, 6, 8, 10, 11, 13, 14, 16, 18, 19, 21, 22, 24, 26, 27, 29, 30]
+FIXED_ROWS = list(range(0, 31, 2))
 TRACK_X    = {4: -2.2, 3: -1.4, 2: -0.6, 1: 0.6, 0: 1.4}
 TOP        = 31 * ROW
 PIN_Y      = -3.0
 PLANE_IN   = 0.82
 PLANE_OUT  = 9.2
 
+# per unit: switch and pull-down finger, pull-up width (um)
+SWITCH_UNIT = 1.5
+PULL_UNIT   = 0.15
+
+# offsets in a bit's first row: gate line, strip start, row wire
+GATE_Y     = 0.3
+STRIP_Y    = 0.73
+WIRE_Y     = 1.95
+
 layout = db.Layout()
 layout.technology_name = "sg13g2"
 top = layout.create_cell("osc_cap_bank")
 
 LAYERS = {name: layout.layer(number, datatype) for name, (number, datatype) in {
-    "nwell":   (31, 0),  "poly":    (5, 0),    "cont":    (6, 0),    "metal1":  (8, 0),
-    "via1":    (19, 0),  "metal2":  (10, 0),   "via2":    (29, 0),   "metal3":  (30, 0),
-    "via3":    (49, 0),  "metal4":  (50, 0),   "via4":    (66, 0),   "metal5":  (67, 0),
-    "topvia1": (125, 0), "topmetal1": (126, 0),
-    "label1":  (8, 25),  "label3":  (30, 25),  "labeltop": (126, 25)}.items()}
+    "activ":   (1, 0),   "nwell":   (31, 0),   "poly":      (5, 0),    "cont":     (6, 0),
+    "metal1":  (8, 0),   "via1":    (19, 0),   "metal2":    (10, 0),   "via2":     (29, 0),
+    "metal3":  (30, 0),  "via3":    (49, 0),   "metal4":    (50, 0),   "via4":     (66, 0),
+    "metal5":  (67, 0),  "topvia1": (125, 0),  "topmetal1": (126, 0),
+    "label1":  (8, 25),  "label3":  (30, 25),  "labeltop":  (126, 25)}.items()}
 
 
 def rect(layer, x1, y1, x2, y2, mirrored=True):
@@ -46,8 +55,8 @@ def place(cell, x, y, mirrored=True):
         top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DTrans.M90, -x, y)))
 
 
-def via(layer, x, y):
-    rect(layer, x - 0.095, y - 0.095, x + 0.095, y + 0.095, mirrored=False)
+def via(layer, x, y, mirrored=False):
+    rect(layer, x - 0.095, y - 0.095, x + 0.095, y + 0.095, mirrored)
 
 
 def label(layer, text, x, y):
@@ -57,65 +66,94 @@ def label(layer, text, x, y):
 # ----------------------------------------------------------------------------
 # Kit cells
 # ----------------------------------------------------------------------------
-mim   = layout.create_cell("cmim", "SG13_dev", {"w": "2.6u", "l": "2.6u"})
-strip = layout.create_cell("nmos", "SG13_dev", {"w": "4.5u", "l": "0.13u", "ng": 3})
-pull  = layout.create_cell("pmos", "SG13_dev", {"w": "0.15u", "l": "2u", "ng": 1})
-ptap  = layout.create_cell("ptap1", "SG13_dev", {"w": "0.78u", "l": "0.78u"})
-ntap  = layout.create_cell("ntap1", "SG13_dev", {"w": "1u", "l": "1u"})
+mim  = layout.create_cell("cmim", "SG13_dev", {"w": "2.6u", "l": "2.6u"})
+ptap = layout.create_cell("ptap1", "SG13_dev", {"w": "0.78u", "l": "0.78u"})
 
 # ----------------------------------------------------------------------------
 # Switched rows
 # ----------------------------------------------------------------------------
-# The strip's three fingers are pull-down, switch and pull-down, so the pulls
-# share the switch's diffusions: vss | a | b | vss.
 for bit, rows in BIT_ROWS.items():
     track = TRACK_X[bit]
     for row in rows:
         y = row * ROW
 
-        # MIM pair and its bottom plate down to metal2
+        # MIM pair and its bottom plate down to the row wire
         place(mim, -8.2, y + 0.8)
         if row != rows[-1]:
             rect("metal5", -8.8, y + 4.0, -5.0, y + 4.4)
         for layer in ("via2", "via3", "via4"):
-            via(layer, -5.3, y + 1.95)
-            via(layer, 5.3, y + 1.95)
+            via(layer, -5.3, y + WIRE_Y, mirrored=True)
         rect("metal3", -5.45, y + 1.7, -5.15, y + 2.2)
         rect("metal4", -5.45, y + 1.7, -5.15, y + 2.2)
         rect("metal2", -5.6, y + 1.8, -0.15, y + 2.1)
 
-        # switch strip and its gate
-        place(strip, -0.915, y + 1.2, mirrored=False)
-        rect("metal1", -0.36, y + 1.8, -0.15, y + 2.1)
-        via("via1", -0.255, y + 1.95)
-        via("via1", 0.255, y + 1.95)
-        rect("poly", -0.575, y + 2.85, 0.575, y + 3.25, mirrored=False)
-        rect("cont", -0.08, y + 2.97, 0.08, y + 3.13, mirrored=False)
-        rect("metal1", -0.17, y + 2.92, 0.17, y + 3.2, mirrored=False)
-        via("via1", 0.0, y + 3.05)
+        # substrate tie, clear of the first row's n-well
+        if row != rows[0]:
+            place(ptap, -2.0, y + 0.05)
+            rect("metal1", -1.86, y + 0.3, -0.65, y + 0.6)
 
-        # pull-ups, drain inward
-        place(pull, -4.31, y + 1.8)
-        rect("metal1", -1.9, y + 1.78, -1.57, y + 2.12)
-        via("via1", -1.72, y + 1.95)
-        via("via1", 1.72, y + 1.95)
-        rect("poly", -3.09, y + 2.1, -2.79, y + 3.25)
-        rect("cont", -3.02, y + 2.97, -2.86, y + 3.13)
-        rect("metal1", -3.11, y + 2.92, -2.77, y + 3.2)
-        via("via1", -2.94, y + 3.05)
-        via("via1", 2.94, y + 3.05)
+    # ------------------------------------------------------------------------
+    # Switch strip
+    # ------------------------------------------------------------------------
+    # One PCell of three fingers, vss | a | b | vss: the outer fingers are the
+    # pull-downs and share the switch's diffusions. Each finger is one wide
+    # device rather than many 1.5 um ones, because Magic extracts a device per
+    # finger and the whole-circuit run simulates every one of them.
+    base = rows[0] * ROW
+    finger = SWITCH_UNIT * len(rows)
+    strip = layout.create_cell("nmos", "SG13_dev",
+                               {"w": f"{3 * finger:g}u", "l": "0.13u", "ng": 3})
+    place(strip, -0.915, base + STRIP_Y, mirrored=False)
 
-        # gate line onto the bit's track
-        rect("metal2", -3.2, y + 2.9, 3.2, y + 3.2, mirrored=False)
-        via("via2", track, y + 3.05)
+    # Each side's metal2 rail runs past the finger to the bit's last row wire,
+    # so every unit reaches the switch on metal2 rather than on thin metal1.
+    rect("metal1", -0.36, base + STRIP_Y, -0.15, base + STRIP_Y + finger)
+    rail_top = max(rows[-1] * ROW + 2.1, base + STRIP_Y + finger)
+    rect("metal2", -0.53, base + STRIP_Y, -0.15, rail_top)
+    steps = int((finger - 0.3) / 0.5) + 1
+    for index in range(steps):
+        via("via1", -0.255, base + STRIP_Y + 0.15 + 0.095 + index * 0.5, mirrored=True)
 
-        # substrate and well ties
-        place(ptap, -0.39, y + 0.05, mirrored=False)
-        rect("metal1", -0.88, y + 0.3, 0.88, y + 0.7, mirrored=False)
-        place(ntap, -4.66, y + 0.3)
-        rect("nwell", -4.9, y + 0.06, -1.26, y + 2.41)
+    # gate bar below the fingers
+    rect("poly", -0.575, base + 0.1, 0.575, base + STRIP_Y - 0.15, mirrored=False)
+    rect("cont", -0.08, base + GATE_Y - 0.08, 0.08, base + GATE_Y + 0.08, mirrored=False)
+    rect("metal1", -0.17, base + GATE_Y - 0.14, 0.17, base + GATE_Y + 0.14, mirrored=False)
+    via("via1", 0.0, base + GATE_Y)
 
-    rect("metal3", track - 0.15, PIN_Y, track + 0.15, rows[-1] * ROW + 3.2, mirrored=False)
+    # ------------------------------------------------------------------------
+    # Pull-ups
+    # ------------------------------------------------------------------------
+    # One long PMOS a side in the bit's first row, drain inward onto the row
+    # wire, its width grown with the unit count like the strip's.
+    width = PULL_UNIT * len(rows)
+    height = max(width, 0.3)
+    pull = layout.create_cell("pmos", "SG13_dev", {"w": f"{width:g}u", "l": "2u", "ng": 1})
+    pull_y = base + WIRE_Y - height / 2
+    place(pull, -4.31, pull_y)
+    rect("metal1", -1.91, base + 1.78, -1.57, base + 2.12)
+    via("via1", -1.74, base + WIRE_Y, mirrored=True)
+
+    rect("poly", -3.09, base + 0.1, -2.79, pull_y - 0.05)
+    rect("cont", -3.02, base + GATE_Y - 0.08, -2.86, base + GATE_Y + 0.08)
+    rect("metal1", -3.11, base + GATE_Y - 0.14, -2.77, base + GATE_Y + 0.14)
+    via("via1", -2.94, base + GATE_Y, mirrored=True)
+
+    # The well tie is drawn here rather than taken from ntap1, whose drawn
+    # nBuLay lies within 1.5 um of the buried layer that the kit generates
+    # under bit 4's well (NBL.a, NBL.b). Its well tab overlaps the PMOS well.
+    tie_y = pull_y - 1.55
+    rect("nwell", -4.9, tie_y - 0.24, -3.42, tie_y + 1.24)
+    rect("activ", -4.66, tie_y, -3.66, tie_y + 1.0)
+    rect("metal1", -4.58, tie_y + 0.03, -3.74, tie_y + 0.97)
+    for column in range(3):
+        for line in range(3):
+            x, y = -4.58 + 0.34 * column, tie_y + 0.08 + 0.34 * line
+            rect("cont", x, y, x + 0.16, y + 0.16)
+
+    # gate line onto the bit's track
+    rect("metal2", -3.2, base + GATE_Y - 0.15, 3.2, base + GATE_Y + 0.15, mirrored=False)
+    via("via2", track, base + GATE_Y)
+    rect("metal3", track - 0.15, PIN_Y, track + 0.15, base + GATE_Y + 0.2, mirrored=False)
     label("label3", f"bank{bit}", track, PIN_Y + 0.3)
 
 # ----------------------------------------------------------------------------
@@ -143,6 +181,7 @@ for index, row in enumerate(FIXED_ROWS):
 # Rails, tank planes and pins
 # ----------------------------------------------------------------------------
 rect("metal1", -0.88, -1.0, -0.65, TOP)
+rect("metal1", -0.88, -1.0, 0.88, -0.7, mirrored=False)
 rect("metal1", -4.31, -2.0, -4.01, TOP)
 rect("metal1", -4.31, -2.0, 4.31, -1.7, mirrored=False)
 rect("topmetal1", -PLANE_OUT, PIN_Y, -PLANE_IN, TOP)

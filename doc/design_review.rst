@@ -118,7 +118,8 @@ says whether that run exists yet.
      - breaks frequency
      - Once the core, DAC and bank are drawn, their extracted netlists go
        into ``osc_top`` for ``whole`` and for the model's block runs.
-     - not built yet (no layout).
+     - ``whole``, the trip bench and every block bench simulate the
+       extracted core, DAC and bank (signoff/benches.inc.toml).
    * - C3
      - A short low pulse on en between two clock edges is missed by the
        synchroniser, the collapsed trial keeps its bit and a high code is
@@ -129,7 +130,105 @@ says whether that run exists yet.
      - logic bench ``logic`` and boundary deck ``control`` (a 30 ns pulse
        and a stopped clock), and the planted fault synchroniser_no_clear.
 
-2. Departures from the plan
+2. Review of the first circuit
+------------------------------
+
+A review of the landed schematic read ``whole`` at tt trial by trial, six
+mismatch samples of ``whole``, ten samples each of the detector and
+comparator benches, and ``whole`` at six crossings. Each case below stands
+with its fix and the run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - Six samples of ``whole`` spanned 168.8 to 237.3 mV (sigma 25.1 mV);
+       the detector's trip had a sigma of 12.9 mV.
+     - breaks amplitude in production
+     - Runs placed the main terms in the iref diode and the I_th copy
+       (4 and 16 um2) and the 3.2 um2 sinks. The DAC unit is now
+       1 x 2 um at 2.5 uA (gm/ID near 11), the diode four units, the I_th
+       copy 32 um2 and the sinks 6 um2, all with the unit's finger.
+     - bench ``trip``, 30 samples: rows loop_trip_sigma and
+       loop_trip_3sigma; row amplitude_mismatch (six samples of ``whole``).
+   * - R15
+     - The loop tripped near 198.6 mV against a sine bench's 184.9 mV, and
+       the final amplitude was 220 mV at tt.
+     - eats margin
+     - The trip is set on bench ``trip``, a current-driven tank loaded by
+       the detector as in the loop, with det_en, the gated clock and the
+       comparator's output. In ``whole`` at tt the loop's trials show the
+       trip between 182.2 and 195.8 mV, as the bench's 188.7 mV.
+     - row loop_trip at three corners (open at ss_cold); row amplitude.
+   * - R16
+     - The DAC step at the calibrated codes was 8 % of amplitude.
+     - eats margin
+     - Base near 91 uA under an LSB near 7.6 uA at tt, step at most 8.5 %
+       of current over all codes.
+     - row dac_step; row amplitude.
+   * - R17
+     - Cold with fast passives the search ended at code 0.
+     - breaks amplitude at a crossing
+     - The lower base leaves the tank below the trip at code 0 everywhere.
+     - bench ``range``: rows code0_below_trip and code29_above_trip at the
+       corners and, in signoff/crossings.toml, at eight crossings.
+   * - R18
+     - CI took 18 min and ``whole`` 8.7 min a run.
+     - eats CI time
+     - Shorter run after calibration, configurations side by side. The
+       drawn DAC array keeps ``whole`` above the 6 min aim.
+     - CI time of each landing; open as whole_time.
+
+3. Review of the plan for the drawn blocks and the model
+--------------------------------------------------------
+
+A review of the plan for the drawn blocks and the model found the cases
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 34 20
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - P1
+     - A base of 75 uA under 7.5 uA made the first step 10 %.
+     - Base of 35 units and LSB of 3 units of 2.5 uA; the start-up margin
+       is judged at code 13, 185 uA at nominal iref.
+     - rows dac_step and core_startup_margin.
+   * - P2
+     - A model fitted on the figure it is judged by agrees by
+       construction.
+     - The model is judged at tail codes outside its fit.
+     - not built yet (the model).
+   * - P3
+     - ``whole`` at the crossings inside CI overruns 30 min.
+     - Crossings run once outside CI (``make crossings``); only mended
+       cases stay as rows on short benches in signoff/crossings.toml.
+     - doc/crossings.rst; signoff/crossings.toml.
+   * - P4
+     - Single-MIM bits fail LVS against unit arrays.
+     - The DAC and bank schematics are typed out as unit arrays by
+       ip/write_dac.py and ip/write_bank.py; the estimates left the
+       drawn blocks.
+     - LVS of signoff/osc_core.toml, osc_tail_dac.toml and
+       osc_cap_bank.toml.
+   * - P5
+     - A trip bench without the DAC never draws the iref diode's
+       mismatch, and a 3-sigma row alone passes a sigma of 10.7 mV.
+     - Bench ``trip`` lists osc_tail_dac; a sigma row stands beside the
+       3-sigma row.
+     - rows loop_trip_sigma and loop_trip_3sigma.
+
+4. Departures from the plan
 ---------------------------
 
 The following departures were made while designing. Each keeps the plan's

@@ -6,15 +6,15 @@ import pya
 # ----------------------------------------------------------------------------
 # Plan
 # ----------------------------------------------------------------------------
-# A is XM1S0 to XM1S5 (drain tank_p, gate tank_n), B is XM2S0 to XM2S5
-# (drain tank_n, gate tank_p).
-ORDER         = "ABBAABBAABBA"
-SEGMENT       = {"w": "15u", "l": "0.13u", "ng": "3"}
-DUMMY         = {"w": "5u", "l": "0.13u", "ng": "1"}
+# A is XM1S0 to XM1S2 (drain tank_p, gate tank_n), B is XM2S0 to XM2S2
+# (drain tank_n, gate tank_p), and "-" is an empty slot.
+ORDER         = "ABB-AAB"
+SEGMENT       = {"w": "30u", "l": "0.13u", "ng": "3"}
+DUMMY         = {"w": "10u", "l": "0.13u", "ng": "1"}
 SEGMENT_WIDTH = 1.83
 DUMMY_WIDTH   = 0.81
 GAP           = 0.60
-HEIGHT        = 5.00
+HEIGHT        = 10.00
 
 # columns of a segment, from its left edge
 SOURCES       = (0.15, 1.17)
@@ -23,13 +23,13 @@ GATE_TAP      = 1.17
 
 # rows, bottom to top
 TAIL_BUS      = (-1.20, -0.40)
-GATE_STRAP    = (5.18, 5.50)
-SHIELD_LOW    = (5.90, 6.30)
-BUS_P         = (6.80, 7.40)
-BUS_N         = (7.90, 8.50)
-SHIELD_TOP    = (9.00, 9.40)
+GATE_STRAP    = (10.18, 10.50)
+SHIELD_LOW    = (10.90, 11.30)
+BUS_P         = (11.80, 12.40)
+BUS_N         = (12.90, 13.50)
+SHIELD_TOP    = (14.00, 14.40)
 TAP_BOTTOM    = (-2.60, -2.00)
-TAP_TOP       = (10.00, 10.60)
+TAP_TOP       = (15.00, 15.60)
 TAP_SIDE      = 0.60
 TAP_CLEAR     = 1.20
 
@@ -70,16 +70,20 @@ dummy = layout.create_cell("nmos", "SG13_dev", DUMMY)
 # ----------------------------------------------------------------------------
 # Pair segments
 # ----------------------------------------------------------------------------
-# Every second segment is mirrored, so that neighbouring segments face each
-# other drain to drain (always one A and one B) or source to source, and the
-# row is symmetric about its centre.
+# No row of six segments, three a side, has a common centroid, so the centre
+# slot stays empty and ABB-AAB puts both centroids on it. The right half is
+# the left one mirrored, in which every second segment is flipped, so that
+# neighbours face drain to drain (always one A and one B) or source to source.
 first = DUMMY_WIDTH + GAP
 pitch = SEGMENT_WIDTH + GAP
-via_rows = [0.40 + 0.60 * k for k in range(8)]
+centre = len(ORDER) // 2
+via_rows = [0.40 + 0.60 * k for k in range(16)]
 
 for index, role in enumerate(ORDER):
+    if role == "-":
+        continue
     left = first + index * pitch
-    mirrored = index % 2 == 1
+    mirrored = index % 2 == (1 if index < centre else 0)
     place(segment, left + SEGMENT_WIDTH if mirrored else left, mirrored)
 
     def at(column):
@@ -91,7 +95,7 @@ for index, role in enumerate(ORDER):
     for column in SOURCES:
         x = at(column)
         box(METAL1, x - 0.13, 0, x + 0.13, HEIGHT)
-        box(METAL2, x - 0.13, TAIL_BUS[0], x + 0.13, 4.90)
+        box(METAL2, x - 0.13, TAIL_BUS[0], x + 0.13, HEIGHT - 0.10)
         for y in via_rows:
             square(VIA1, x, y, 0.19)
 
@@ -105,13 +109,14 @@ for index, role in enumerate(ORDER):
         square(VIA2, x, sum(drain_bus) / 2, 0.19)
 
     # gate strap and its stub
+    strap = sum(GATE_STRAP) / 2
     box(POLY, at(0.34), GATE_STRAP[0], at(1.49), GATE_STRAP[1])
     for column in DRAINS[0], GATE_TAP:
-        square(CONT, at(column), 5.34, 0.16)
-    box(METAL1, at(0.50), 5.20, at(1.33), 5.48)
+        square(CONT, at(column), strap, 0.16)
+    box(METAL1, at(0.50), GATE_STRAP[0] + 0.02, at(1.33), GATE_STRAP[1] - 0.02)
     x = at(GATE_TAP)
-    square(VIA1, x, 5.34, 0.19)
-    box(METAL2, x - 0.13, 5.19, x + 0.13, BUS_N[1])
+    square(VIA1, x, strap, 0.19)
+    box(METAL2, x - 0.13, GATE_STRAP[0] + 0.01, x + 0.13, BUS_N[1])
     square(VIA2, x, sum(gate_bus) / 2, 0.19)
 
 row_end = first + len(ORDER) * pitch - GAP

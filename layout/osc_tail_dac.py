@@ -6,16 +6,17 @@ import klayout.db as db
 # ----------------------------------------------------------------------------
 # Placement of the unit array
 # ----------------------------------------------------------------------------
-# R iref diode, B base, 4 to 0 the bits, - a dummy. Top row first, one
-# character a unit. Every group has its centroid on the centre unit, and a
-# ring of dummies is added around the plan.
+# R iref diode, B base, 4 to 0 the bits. Top row first, one character a
+# unit. The three short rows are centred, half a pitch in, so that every
+# group has its centroid on the array's centre without spare units. Each
+# row gets one dummy at either end.
 PLAN = """
 4 3 4 B B B 2 B 4 4 4 3 3 4 B
 2 1 4 3 4 3 4 2 B 4 2 4 B 4 B
-4 4 3 B 4 B B 4 2 4 3 4 B 3 B
-4 1 4 B 3 B 0 R - 4 4 4 B B 2
-3 4 3 1 3 - R B R 0 3 1 3 4 3
-2 B B 4 4 4 0 R - B 3 B 4 1 4
+4 4 3 B 4 B 0 4 2 4 3 4 B 3 B
+4 1 4 B 3 B B R 4 4 4 B B 2
+3 4 3 1 3 R B R B 3 1 3 4 3
+2 B B 4 4 4 0 R 0 3 B 4 1 4
 B 3 B 4 3 4 2 4 B B 4 B 3 4 4
 B 4 B 4 2 4 B 2 4 3 4 3 4 1 2
 B 4 3 3 4 4 4 B 2 B B B 4 3 4
@@ -24,7 +25,7 @@ B 4 3 3 4 4 4 B 2 B B B 4 3 4
 # drain net and its M2 track slot in each row
 NETS = {"R": "iref", "B": "db", "4": "d4", "3": "d3", "2": "d2", "1": "d1", "0": "d0"}
 SLOTS = ["db", "d4", "d3", "d2", "d1", "iref", "d0"]
-UNITS = {"R": 4, "B": 35, "4": 48, "3": 24, "2": 12, "1": 6, "0": 3, "-": 3}
+UNITS = {"R": 4, "B": 35, "4": 48, "3": 24, "2": 12, "1": 6, "0": 3}
 
 # The three tracks over the units' active belong to nets found in every row.
 # They run the whole row, so that every unit has the same Metal2 above it.
@@ -57,7 +58,7 @@ SWITCH_X   = 46000          # first switch
 SWITCH_GAP = 600            # between switches
 SWITCH_Y   = -10000         # switch active bottom
 STRAP_Y    = -2000          # first switch strap, 0.5 um pitch downwards
-RSIL_AT    = (-6500, 6000)
+RSIL_AT    = (-6500, 1200)
 CMIM_AT    = (200, -22100)
 CMIM_SIDE  = 20000
 
@@ -117,20 +118,23 @@ def extents(cell, name):
 # ----------------------------------------------------------------------------
 
 rows = [line.split() for line in PLAN.strip().splitlines()][::-1]
+width = max(len(line) for line in rows)
+shifts = [(width - len(line)) * PITCH_X // 2 for line in rows]
+
+# centroid of each group in half pitches about the array's centre
 for kind, count in UNITS.items():
-    spots = [(c, r) for r, line in enumerate(rows) for c, mark in enumerate(line) if mark == kind]
+    spots = [(2 * c + width - len(line), 2 * r) for r, line in enumerate(rows) for c, mark in enumerate(line)
+             if mark == kind]
     centre = [sum(spot[axis] for spot in spots) for axis in (0, 1)]
-    assert len(spots) == count and centre == [7 * count, 4 * count], kind
+    assert len(spots) == count and centre == [(width - 1) * count, (len(rows) - 1) * count], kind
 
 unit = layout.create_cell("nmos", "SG13_dev", {"w": "1u", "l": "2u", "ng": 1})
 spans = {net: [None, None] for net in SLOTS}
 reach = {}
-for r in range(11):
+for r, line in enumerate(rows):
     y0 = r * PITCH_Y
-    for c in range(17):
-        x0 = c * PITCH_X
-        inner = 0 < r < 10 and 0 < c < 16
-        mark = rows[r - 1][c - 1] if inner else "-"
+    for c, mark in enumerate(["-"] + line + ["-"]):
+        x0 = shifts[r] + c * PITCH_X
         top.insert(db.CellInstArray(unit.cell_index(), db.Trans(x0, y0)))
         box("m1", x0 + 70, y0 - 650, x0 + 230, y0)
 
@@ -155,9 +159,9 @@ for r in range(11):
         reach[(net, r)] = (min(left, x0 + 2385), max(right, x0 + 2675))
 
 # gate strips, each contacted at its left end
-for r in range(1, 10):
+for r, line in enumerate(rows):
     y0 = r * PITCH_Y
-    box("poly", -1000, y0 + STRIP_Y, 15 * PITCH_X + 2340, y0 + STRIP_Y + 400)
+    box("poly", -1000, y0 + STRIP_Y, shifts[r] + len(line) * PITCH_X + 2340, y0 + STRIP_Y + 400)
     box("cont", -930, y0 + STRIP_Y + 120, -770, y0 + STRIP_Y + 280)
     box("m1", NBIAS_X + 50, y0 + STRIP_Y + 60, -700, y0 + STRIP_Y + 340)
     box("m2", NBIAS_X, y0 + STRIP_Y, NBIAS_X + 500, y0 + STRIP_Y + 400)
@@ -165,15 +169,15 @@ for r in range(1, 10):
     via2(NBIAS_X + 250, y0 + STRIP_Y + 200)
 
 # substrate ties under every row and above the last
-for r in range(12):
+for r in range(len(rows) + 1):
     y0 = r * PITCH_Y + TIE_Y
     box("activ", TIE_LEFT, y0, TIE_RIGHT, y0 + 500)
     box("psd", TIE_LEFT - 30, y0 - 30, TIE_RIGHT + 30, y0 + 530)
     box("m1", VSS_X, y0 - 50, TIE_RIGHT, y0 + 550)
     for x in range(TIE_LEFT + 200, TIE_RIGHT - 200, 1000):
         box("cont", x, y0 + 170, x + 160, y0 + 330)
-box("m1", VSS_X, TIE_Y - 50, VSS_X + 1000, 11 * PITCH_Y + TIE_Y + 550)
-label("m1", "vss", VSS_X + 500, 5 * PITCH_Y)
+box("m1", VSS_X, TIE_Y - 50, VSS_X + 1000, len(rows) * PITCH_Y + TIE_Y + 550)
+label("m1", "vss", VSS_X + 500, 4 * PITCH_Y)
 
 # ----------------------------------------------------------------------------
 # Drain tracks and buses

@@ -31,6 +31,7 @@ FIGURES = [
     ("tuning", "freq_mhz", "Its frequency (MHz)"),
     ("tuning", "error_over_half_step", "Error over half a step"),
     ("whole", "freq_mhz", "Whole: frequency at bank 19 (MHz)"),
+    ("whole", "settled_amp_mv", "Whole: amplitude before disable (mV)"),
     ("whole", "amp_mv", "Whole: amplitude (mV)"),
     ("whole", "tail_code", "Whole: tail code"),
     ("whole", "startup_ns", "Whole: start-up (ns)"),
@@ -51,7 +52,7 @@ def read(path, crossing):
             match = LINE.match(line)
             if match and match.group(2) == crossing:
                 bench = match.group(1)
-                if "run failed" in line or "Error" in line or "error" in line:
+                if "run failed" in line or "Error:" in line or "had not finished" in line:
                     failures.append(line)
                     continue
                 for item in match.group(3).split(", "):
@@ -82,9 +83,10 @@ def main(folder, run_name):
         "=========",
         "",
         "Every block bench and ``whole`` ran once at each crossing of the",
-        "specification's ranges below, on the extracted core, DAC and bank. The",
-        f"figures are from {run_name}, and this page is written from its logs by",
-        "doc/crossings.py.",
+        "specification's ranges below, on the extracted core, DAC and bank and",
+        "the schematics of the other blocks. The figures are from",
+        f"{run_name}, and this page is written from its logs by",
+        "doc/crossings.py. The bank code of ``whole`` is 19 at every crossing.",
         "",
         "1. Crossings",
         "------------",

@@ -34,7 +34,7 @@ says whether that run exists yet.
        a single-follower droop trips at 132 mV.
      - breaks amplitude
      - The replica carries the detector's whole sink current, with a
-       threshold near 64 mV, trimmed for a trip near 185 mV at tt.
+       threshold near 66 mV, for a loop trip near 188 mV at tt.
      - block bench ``detector``, trip at -20, 27 and 85 C.
    * - R3
      - Small followers give 6.5 to 7 % of amplitude error at 3 sigma.
@@ -45,14 +45,15 @@ says whether that run exists yet.
    * - R4
      - The last DAC step is 7 to 12 % of amplitude at the corners.
      - eats margin
-     - A fixed base of about 120 uA under 31 binary units of about 10 uA.
+     - Superseded by R16 and P1: a base of 35 units under an LSB of three
+       units of 2.5 uA.
      - block bench ``dac`` (row dac_step), row amplitude.
    * - R5
      - Full scale sized for 200 mV saturates the code hot with wcs rsil.
      - eats margin
-     - Full scale of 425 uA at tt and 343 uA at ss_cold.
-     - block bench ``dac`` (row dac_full_scale). The hot crossing with wcs
-       rsil is not run yet.
+     - Full scale of 327 uA at tt and 309 uA at ss_cold.
+     - block bench ``dac`` (row dac_full_scale); bench ``range`` (row
+       code29_above_trip) at the hot crossings with wcs rsil.
    * - R6
      - An AC-coupled buffer at a fixed gate bias draws more current with
        swing, up to 524 uW in all.
@@ -95,7 +96,8 @@ says whether that run exists yet.
        0.12 V across it.
      - minor, at a crossing
      - A weak-inversion PMOS of 160/2 um at 40 uA.
-     - not run yet (the supply crossing).
+     - crossing tt_core_high of ``make crossings`` (doc/crossings.rst),
+       where the threshold falls to 63 mV and the loop's trip to 172.5 mV.
    * - R13
      - Nine whole runs of 5 to 10 min each were not counted in CI time.
      - eats CI time
@@ -255,5 +257,12 @@ function.
    * - osc_top
      - The bank pins pass kit buffers before the bank switches.
    * - osc_cap_bank
-     - The bank spans 555 to 830 fF a side at tt, which moves the frequency
-       from about 1.61 to 1.41 GHz. Its LSB is about 0.4 % in frequency.
+     - Each bit has one switch and one pull device a side, each a single
+       finger whose width follows the bit's unit count, because Magic
+       extracts every finger as a device. The fixed part is 16 units
+       across the tank, half of them facing each way. Extracted, the bank
+       spans 524 to 745 fF a side at tt, and 1500 MHz lies near code 15.
+   * - osc_tail_dac
+     - The unit is 1 x 2 um, whose 2 um2 set the iref diode's matching,
+       because a larger unit slowed nbias (design failure 12). Dummies
+       stand only at the row ends.

@@ -9,8 +9,10 @@ near weak inversion from a 5-bit tail DAC. A 5-bit switched-MIM bank sets
 the frequency. After each reset, a successive-approximation search sets the
 lowest tail code at which the peak detector and comparator see the amplitude
 target, then switches them off and stops its own clock. A common-source
-buffer drives the mixer's 50 fF inputs. Every figure in this datasheet comes
-from the schematic, with estimated wire loads, on IHP SG13G2.
+buffer drives the mixer's 50 fF inputs. The core, tail DAC and bank are
+drawn, and their figures come from the extracted layouts; the detector,
+comparator, buffer and logic boundary are schematics with estimated wire
+loads. Each table names the run that made it.
 
 2. Pins
 -------
@@ -37,7 +39,8 @@ cal_done                output     calibration done
 ------------
 
 The search runs while en is high. It waits two reference cycles for the en
-synchroniser, raises det_en, and tests bits 4 to 0 in four cycles each. A
+synchroniser, raises det_en, and tests bits 4 to 0 in four cycles each,
+so that the tank and nbias settle for three cycles before the decision. A
 trial keeps its bit when the comparator sees the amplitude below target, and
 the final code is the largest code below target plus one. When every trial
 sees the target, code 0 is tested last. If en falls before cal_done, the
@@ -54,54 +57,101 @@ temperature has moved by more than 10 C since the last calibration.
 4. Characteristics
 ------------------
 
-The table gives the figures of the bench ``whole`` at each corner. The bank
-code is set to 19 by hand. The runs are ``signoff sim`` of ``whole`` at
-each corner, and a run of six fixed-seed mismatch samples at tt.
+The table gives the figures of the bench ``whole`` at each corner, from
+the ``.ci/run`` on a clean clone of revision 92f48c7, on the extracted core,
+DAC and bank. The bank code is set to 19 by hand.
 
 =============================  ==============  ========  ========  ========
 Figure                         Limit           tt        ss_cold   ff_hot
 =============================  ==============  ========  ========  ========
-Frequency (MHz)                1491 to 1509    1496.4    1454.8    1539.7
-Differential amplitude (mV)    160 to 240      219.9     202.6     228.6
-Amplitude, 6 samples (mV)      160 to 240      168.8 to 237.3
-Start-up from 1 mV (ns)        at most 200     13.0      16.2      10.7
-Settle (reference cycles)      at most 40      24        20        20
-Tail code                                      6         5         7
-Power after calibration (uW)   at most 500     337.7     242.8     452.4
-LO differential peak (mV)      at least 150    204.6     175.0     229.1
+Frequency (MHz)                1491 to 1509    1507.2    1476.2    1539.8
+Differential amplitude (mV)    160 to 240      201.1     201.2     203.1
+Amplitude before disable (mV)                  197.6     199.0     197.0
+Start-up from 1 mV (ns)        at most 200     14.9      16.6      14.0
+Settle (reference cycles)      at most 40      24        20        24
+Tail code                                      8         5         12
+Power after calibration (uW)   at most 500     309.7     246.7     388.0
+LO differential peak (mV)      at least 150    198.0     199.7     195.8
 =============================  ==============  ========  ========  ========
 
 The frequency misses at ss_cold and ff_hot, because one bank code serves
-every corner until the model picks it, and stays on the pending list. The
-six mismatch samples meet the amplitude row with little margin at either
-end.
+every corner until the model picks it. The bank reaches 1500 MHz within
+half a step at every corner (codes 15, 10 and 21 by the tuning bench).
 
-5. Block figures
+5. Mismatch
+-----------
+
+The calibrated amplitude's spread is judged twice at tt, from the same CI
+run. The trip bench (tail DAC for nbias, detector and comparator on a
+driven tank) gives a trip sigma of 8.36 mV over 30 fixed-seed samples, and
+a mean plus and minus 3 sigma of 161.5 to 211.6 mV. Six samples of
+``whole`` give 200.2 to 218.6 mV with a sample sigma of 7.76 mV. Both
+exceed their aims (6.8 mV of trip, 7 mV of amplitude) and stay open. The
+threshold current (sigma near 1.3 mV) and the comparator's offset (near
+1.6 mV) are the largest terms, each divided by the detector's gain of 0.27.
+
+6. Crossings
+------------
+
+Every bench ran once at eight crossings of the specification's ranges, on
+the extracted blocks (doc/crossings.rst, run of ``make crossings``). The
+calibrated amplitude lay from 184.3 to 224.7 mV, the start-up from 13.3 to
+16.5 ns and the power from 270 to 396 uW, and the bank reached 1500 MHz
+within half a step at each. At -20 C with fast rsil and cap_cmim the base
+current alone gives 200 to 213 mV, above the trip, so the search ends at
+code 0 there, with the amplitude still inside 160 to 240 mV. With vdd at
+0.88 V and vddh at 1.08 V the threshold source has 0.13 V across it, and
+the loop's trip falls to 172.5 mV, which gives a calibrated 184.3 mV.
+
+7. Block figures
 ----------------
 
-The block benches gave the figures below, from ``signoff sim`` at each
-corner. The detector's trip is given at the corner's own temperature.
+The block benches gave the figures below in the same CI run. The
+detector's trip is given at the corner's own temperature, and the trip
+bench's at its drive into a loaded tank.
 
-================================  ========  ========  ========
-Figure                            tt        ss_cold   ff_hot
-================================  ========  ========  ========
-Inductor Q at 1.5 GHz             10.01     12.15     8.23
-Start-up margin at code 8         1.28      1.52      1.16
-DAC current, code 0 (uA)          122.6     99.4      146.2
-DAC current, code 31 (uA)         425.1     342.6     510.6
-Largest DAC step (%)              8.05      7.96      8.14
-Bank, code 0 and 31 (fF a side)   555, 830  606, 912  504, 748
-Bank Q, lowest                    50.7      68.3      39.9
-Buffer gain at 1.5 GHz            1.01      0.88      1.11
-Buffer current rise (%)           1.8       2.8       1.1
-Detector trip (mV)                184.9     174.9     194.0
-Detector tank load (fF)           85.2      82.6      89.1
-Comparator delay at 1 mV (ps)     1036      3621      749
-================================  ========  ========  ========
+=================================  ========  ========  ========
+Figure                             tt        ss_cold   ff_hot
+=================================  ========  ========  ========
+Inductor Q at 1.5 GHz              10.01
+Start-up margin at 185 uA          1.90      2.53      1.43
+DAC current, code 31 (uA)          328.6     310.8     344.2
+Largest DAC step (%)               8.46      8.44      8.47
+Bank, code 31 (fF a side)          744.6     808.3     680.8
+Largest bank step (fF)             7.58      8.50      6.68
+Buffer gain at 1.5 GHz             0.985     0.975     0.983
+Buffer current rise (%)            0.77      2.31      0.52
+Detector trip, sine bench (mV)     180.6     175.0     183.6
+Loop trip, trip bench (mV)         188.7     181.3     188.2
+Unloading when det_en falls (%)    1.90      1.96      2.01
+Detector tank load (fF)            82.3      82.8      83.1
+Comparator delay at 1 mV (ps)      1036      3621      749
+=================================  ========  ========  ========
 
-The detector's trip moves from 182.1 to 187.8 mV over -20 to 85 C at tt.
+The detector's trip moves from 179.6 to 180.7 mV over -20 to 85 C at tt.
+The loop's trip is low at ss_cold because the threshold current falls with
+the drain voltage of its PMOS source at vddh of 1.08 V.
 
-6. Plots
+8. Layout
+---------
+
+The drawn blocks are shown below, made by doc/plot_layout.py from the GDS
+that ``make layout`` writes. The core is an ABB-AAB row of 10 um fingers
+with end dummies, the DAC an array of 132 units of 1 x 2 um, common-centroid
+by bit with the iref diode at its centre, and the bank a column of unit
+MIMs mirrored about the tank's axis with each bit's switch beside it.
+
+==============  ==============  ==========  ==================
+Block           Size (um)       MOS         Wiring (fF)
+==============  ==============  ==========  ==================
+osc_core        22.9 x 18.3     20          90.8
+osc_tail_dac    64.1 x 65.3     163         530.3
+osc_cap_bank    18.4 x 133.2    25          240.5
+==============  ==============  ==========  ==================
+
+.. image:: plots/layout.png
+
+9. Plots
 --------
 
 The calibration at tt is shown below: the tank's differential peak and the
@@ -114,4 +164,4 @@ The wake-up at the calibrated code, from the 1 mV imbalance, is shown below.
 .. image:: plots/startup_tt.png
 
 The plots are made by doc/plots.py from the waveform file of the tt run of
-``whole``.
+``whole`` by ``signoff sim`` at revision 6abb64a, on the extracted blocks.

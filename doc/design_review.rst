@@ -153,20 +153,25 @@ with its fix and the run that now covers it.
      - Six samples of ``whole`` spanned 168.8 to 237.3 mV (sigma 25.1 mV);
        the detector's trip had a sigma of 12.9 mV.
      - breaks amplitude in production
-     - Runs placed the main terms in the iref diode and the I_th copy
-       (4 and 16 um2) and the 3.2 um2 sinks. The DAC unit is now
+     - Hand analysis from the kit's mismatch parameters placed the main
+       terms in the iref diode and the I_th copy (4 and 16 um2) and the
+       3.2 um2 sinks; the trip bench's samples now show the threshold and
+       the comparator's offset as the largest terms. The DAC unit is now
        1 x 2 um at 2.5 uA (gm/ID near 11), the diode four units, the I_th
        copy 32 um2 and the sinks 6 um2, all with the unit's finger.
-     - bench ``trip``, 30 samples: rows loop_trip_sigma and
-       loop_trip_3sigma; row amplitude_mismatch (six samples of ``whole``).
+     - bench ``trip``, 30 samples: rows loop_trip_sigma (8.36 mV, open)
+       and loop_trip_3sigma (met); row amplitude_mismatch (six samples of
+       ``whole``, 200.2 to 218.6 mV, sigma 7.76 mV).
    * - R15
      - The loop tripped near 198.6 mV against a sine bench's 184.9 mV, and
        the final amplitude was 220 mV at tt.
      - eats margin
      - The trip is set on bench ``trip``, a current-driven tank loaded by
        the detector as in the loop, with det_en, the gated clock and the
-       comparator's output. In ``whole`` at tt the loop's trials show the
-       trip between 182.2 and 195.8 mV, as the bench's 188.7 mV.
+       comparator's output. In a schematic run of ``whole`` at tt, with the
+       earlier 2 x 4 um unit, the loop's trials put the trip between 182.2
+       and 195.8 mV, where the bench reads 188.7 mV. The CI run of revision
+       92f48c7 gives 201.1 mV at tt after calibration.
      - row loop_trip at three corners (open at ss_cold); row amplitude.
    * - R16
      - The DAC step at the calibrated codes was 8 % of amplitude.

@@ -114,8 +114,9 @@ switches closed, the units' gate charge moved nbias. After the wake-up of
 ``whole`` the amplitude overshot to 234 mV and was still 206 mV 275 ns
 later, so the final window read 211.7 mV against a settled 199 mV, and the
 search's trials were read before the tail current had settled. The unit is
-now 1 x 2 um, which cuts the recovery about four times. The trip's sigma
-stayed at 5.55 mV over 30 samples, because other offsets dominate it.
+now 1 x 2 um, which cuts the recovery about four times. On the schematic
+the trip's sigma stayed at 5.55 mV over 30 samples, because other offsets
+dominate it.
 
 13. Bank step after the unit rewrite
 ------------------------------------

@@ -27,7 +27,51 @@ extracted netlists.
 
 ## Results
 
-RESULTS
+The table gives the specification's rows and the project's main rows at
+each corner. Every figure comes from the `.ci/run` on a clean clone of
+revision 92f48c7, with HOME empty (exit 0). The core, tail DAC and bank are
+simulated from their extracted layouts, and the detector, comparator,
+buffer and logic boundary from their schematics. The bank code is set by
+hand to 19 until the model picks it.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| frequency (MHz) | 1491 to 1509 | 1507.2 | 1476.2 | 1539.8 | met at tt only, pending |
+| startup (ns) | at most 200 | 14.9 | 16.6 | 14.0 | met |
+| amplitude (mV) | 160 to 240 | 201.1 | 201.2 | 203.1 | met |
+| amplitude_mismatch (mV, 6 samples at tt) | 160 to 240 | 200.2 to 218.6, sigma 7.8 | | | met |
+| settle (cycles) | at most 40 | 24 | 20 | 24 | met |
+| power (uW) | at most 500 at tt | 309.7 | (246.7) | (388.0) | met |
+| lo_typical, lo (mV) | at least 150 | 198.0 | 199.7 | 195.8 | met |
+| calibrated tail code | | 8 | 5 | 12 | |
+| loop_trip (mV) | 185 to 190 | 188.7 | 181.3 | 188.2 | missed at ss_cold, pending |
+| loop_trip_sigma (mV, 30 samples at tt) | at most 6.8 | 8.36 | | | missed, pending |
+| loop_trip_3sigma (mV) | 155.3 to 213.8 | 161.5 to 211.6 | | | met |
+| bank_reach (error over half a step) | at most 1 | 0.11 | 0.73 | 0.91 | met |
+| phase_noise (dBc/Hz) | at most -102 | | | | model not built, pending |
+| model_agreement (%) | at most 10 | | | | model not built, pending |
+| logic_bench, logic_reset | 0 failures, 0 unknown | 0, 0 | | | met |
+| flow rows | | | | | flow not built, pending |
+
+Power in parentheses is outside the row, which holds at tt only. The
+drawn blocks pass the kit's DRC and LVS in their own configurations
+(signoff/osc_core.toml, osc_tail_dac.toml and osc_cap_bank.toml, SIGNOFF
+PASS), and the project's kit-rule script finds no LU.b or wide-line spacing
+fault in them. The crossings of the ranges are recorded in
+doc/crossings.rst, and signoff/crossings.toml keeps the code-range rows at
+eight crossings; code 0 is above the trip at the three cold crossings with
+fast passives and stays on the pending list.
+
+The `.ci/run` above took 2008 s (33.5 min) on 8 cores, over the 30 min
+aim. A `whole` run takes 842 s of CPU on one core, so the nine of the main
+configuration are about 126 core-minutes; its 30 trip samples took about
+29 core-minutes, its other benches and faults about 25, the crossings'
+range rows about 16 and the three drawn blocks about 3. The configurations
+run side by side.
+
+The datasheet (doc/datasheet.rst) holds the block figures, the pins, the
+layout and the plots. Open items are listed in signoff/pending, which CI
+prints.
 
 ## Commands
 

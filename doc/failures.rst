@@ -166,3 +166,11 @@ their gates are tied to vss. Small Metal1 pads under the DAC's switch gate
 contacts broke M1.d. In the bank, an n-well over 3 um each way grew a
 buried layer whose union with the tie's left a neck under 1 um (NBL.a),
 and the tie is drawn without it.
+
+18. Larger comparator too slow at ss_cold
+-----------------------------------------
+
+To cut the comparator's share of the trip's spread, the input pair was
+tried at 80/0.5 um (40 um2) with latch devices of four times their area.
+Its decision took 10.7 ns at ss_cold against the 10 ns row, and the change
+was not kept. The trip's sigma stays open.

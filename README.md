@@ -69,7 +69,7 @@ configuration are about 126 core-minutes; its 30 trip samples took about
 range rows about 16 and the three drawn blocks about 3. The configurations
 run side by side.
 
-The datasheet (doc/datasheet.rst) holds the block figures, the pins, the
+The datasheet (doc/datasheet.rst) holds the block rows at each corner, the pins, the
 layout and the plots. Open items are listed in signoff/pending, which CI
 prints.
 

@@ -182,7 +182,10 @@ with its fix and the run that now covers it.
    * - R17
      - Cold with fast passives the search ended at code 0.
      - breaks amplitude at a crossing
-     - The lower base leaves the tank below the trip at code 0 everywhere.
+     - The lower base leaves the tank below the trip at code 0 at the three
+       corners and five crossings. At the three -20 C crossings with fast
+       passives code 0 still gives 192 to 206 mV, above the trip, and the
+       case stays open; a base low enough breaks the 9 % of dac_step.
      - bench ``range``: rows code0_below_trip and code29_above_trip at the
        corners and, in signoff/crossings.toml, at eight crossings.
    * - R18
@@ -210,7 +213,9 @@ below.
      - A base of 75 uA under 7.5 uA made the first step 10 %.
      - Base of 35 units and LSB of 3 units of 2.5 uA; the start-up margin
        is judged at code 13, 185 uA at nominal iref.
-     - rows dac_step and core_startup_margin.
+     - rows dac_step and core_startup_margin; the code range is open at
+       three cold crossings (row code0_below_trip of
+       signoff/crossings.toml).
    * - P2
      - A model fitted on the figure it is judged by agrees by
        construction.

@@ -54,7 +54,7 @@ bench: logic
 # configuration's run folder is emptied by every run of it.
 CROSSINGS := ss_cold_bcs tt_cold_bcs ff_cold_bcs ff_hot_low ff_hot_wcs ss_hot_wcs \
              tt_core_high tt_core_low
-CROSSING_BENCHES := core dac bank buffer detector comparator trip range tuning whole
+CROSSING_BENCHES := core dac bank buffer detector comparator trip range step tuning whole
 
 crossings: $(CROSSINGS:%=$(BUILD)/crossings/%.txt)
 

@@ -157,15 +157,16 @@ let cycles_b = ceil((end_b - 3005.5e-9)/period)
 let cycles_c = ceil((end_c - 5165.5e-9)/period)
 let cycles_d = ceil((end_d - 7805.5e-9)/period)
 
-* one failure for each case whose result is wrong
-let fail_a = (code_a ne 10) or (done_a lt vth) or (cycles_a gt 28)
+* one failure for each case whose result is wrong; a search takes at most
+* 2 (en synchroniser) + 1 + 5 x 3 + 3 (code 0 check) + 1 = 22 cycles
+let fail_a = (code_a ne 10) or (done_a lt vth) or (cycles_a gt 22)
 let fail_h = (t4h gt vth) or (t3h lt vth) or (t1h lt vth) or (done_h lt vth) or (sw_h gt vth)
 let fail_w = (code_w gt vth) or (det_w gt vth) or (done_w gt vth)
-let fail_b = (code_b ne 10) or (done_b lt vth) or (cycles_b gt 28)
+let fail_b = (code_b ne 10) or (done_b lt vth) or (cycles_b gt 22)
 let fail_g = (t4g gt vth) or (det_g gt vth)
-let fail_c = (code_c ne 10) or (done_c lt vth) or (cycles_c gt 28)
+let fail_c = (code_c ne 10) or (done_c lt vth) or (cycles_c gt 22)
 let fail_s = (t3s gt vth) or (det_s gt vth)
-let fail_d = (code_d ne 10) or (done_d lt vth) or (cycles_d gt 28)
+let fail_d = (code_d ne 10) or (done_d lt vth) or (cycles_d gt 22)
 let failures = fail_a + fail_h + (fail_w or fail_b) + (fail_g or fail_c) + (fail_s or fail_d)
 
 echo "case normal: code $&code_a in $&cycles_a cycles, held with en low: $&fail_h failed"

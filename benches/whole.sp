@@ -8,10 +8,15 @@
 
 * bank code, chosen by hand at tt until the model picks it
 .param bank      = 19
-.param treset    = 50n
-.param tenable   = 100n
-.param toff      = 1.55u
-.param ton       = 1.61u
+
+* Timeline. Reset and enable end in low phases of the clock, whose edges
+* rise at 25 ns + k x 50 ns. The search ends near 0.98 us and lowers det_en
+* (22 cycles at most, 1.13 us); the amplitude before the disable is read
+* over the 100 ns before toff, and the wake-up over the last 150 ns.
+.param treset    = 10n
+.param tenable   = 50n
+.param toff      = 1.25u
+.param ton       = 1.31u
 .param cload     = 50f
 .param rsource   = 100
 .param tedge     = 1n
@@ -65,9 +70,14 @@ CT0      tail0    0        {cload}
 CCD      cal_done 0        {cload}
 
 * tank noise floor, seeded
-* 4kT/2Rp across the tank for 2Rp near 1.9 kOhm, over 2.5 GHz
-* Samples of 200 ps keep the time step near 15 ps, where 20 ps samples cut it to 4 ps
-INOISE   xtop.tank_p xtop.tank_n  dc 0 trrandom(2 200p 0 0.15u 0)
+* 4kT/2Rp = 8.7e-24 A2/Hz across the tank at f0, for 2Rp near 1.9 kOhm.
+* Samples of variance s2 held for T have the one-sided density
+* 2 s2 T sinc2(f T); T = 1 ns puts f0 near the first side lobe, sinc2(1.5)
+* = 0.045, so s = sqrt(8.7e-24 / (2 x 1e-9 x 0.045)) = 0.31 uA, within
+* -14 % and +5 % of it over the tank's band of f0/Q. Each sample is a
+* breakpoint: 1 ns samples leave the time step at its 20 ps limit, where
+* 200 ps samples held it near 15 ps.
+INOISE   xtop.tank_p xtop.tank_n  dc 0 trrandom(2 1n 0 0.31u 0)
 
 * 1 mV differential imbalance at each rising en
 * 0.56 fC on the 563 fF differential tank, in 20 ps
@@ -81,7 +91,7 @@ set wr_singlescale
 set wr_vecnames
 save v(xtop.tank_p) v(xtop.tank_n) v(lo_p) v(lo_n) v(clk_ref) v(rst_n) v(en)
 + v(tail4) v(tail3) v(tail2) v(tail1) v(tail0) v(cal_done) v(vdd) v(vddh) i(VDD) i(VDDH)
-tran 20p 1.83u
+tran 20p 1.53u
 let tank = v(xtop.tank_p) - v(xtop.tank_n)
 let lo = v(lo_p) - v(lo_n)
 let idd = -i(VDD)

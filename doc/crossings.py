@@ -27,6 +27,8 @@ FIGURES = [
     ("range", "amp_code0_mv", "Amplitude at code 0 (mV)"),
     ("range", "above_code0", "Above target at code 0"),
     ("range", "above_code29", "Above target at code 29"),
+    ("step", "settled_code", "Step bench: settled code"),
+    ("step", "amp_step_pct", "Step bench: amplitude step (%)"),
     ("tuning", "bank_code", "Bank code nearest 1500 MHz"),
     ("tuning", "freq_mhz", "Its frequency (MHz)"),
     ("tuning", "error_over_half_step", "Error over half a step"),

@@ -39,8 +39,9 @@ cal_done                output     calibration done
 ------------
 
 The search runs while en is high. It waits two reference cycles for the en
-synchroniser, raises det_en, and tests bits 4 to 0 in four cycles each,
-so that the tank and nbias settle for three cycles before the decision. A
+synchroniser, raises det_en, and tests bits 4 to 0 in three cycles each:
+the comparator decides on the second edge after the code is set, 100 ns
+later, and the logic reads that decision on the edge after. A
 trial keeps its bit when the comparator sees the amplitude below target, and
 the final code is the largest code below target plus one. When every trial
 sees the target, code 0 is tested last. If en falls before cal_done, the

@@ -85,9 +85,13 @@ module osc_sar (
                     phase     <= TRIAL;
                 end
 
+                // A trial is read on the third edge after its code is set,
+                // where comp holds the comparator's decision of the edge
+                // before, 100 ns after the code change. In whole at tt the
+                // amplitude was then within 1 % of its value at the trial's end.
                 TRIAL: begin
-                    step <= step + 2'd1;
-                    if (step == 2'd3) begin
+                    step <= (step == 2'd2) ? 2'd0 : step + 2'd1;
+                    if (step == 2'd2) begin
                         if (bit_index != 3'd0) begin
                             tail      <= decided | (trial_mask >> 1);
                             bit_index <= bit_index - 3'd1;
@@ -103,8 +107,8 @@ module osc_sar (
 
                 // Every trial saw the target, so code 0 gets a trial of its own
                 ZERO: begin
-                    step <= step + 2'd1;
-                    if (step == 2'd3) begin
+                    step <= (step == 2'd2) ? 2'd0 : step + 2'd1;
+                    if (step == 2'd2) begin
                         tail  <= comp ? 5'd0 : 5'd1;
                         phase <= FINISH;
                     end

@@ -4,7 +4,7 @@ Crossings
 Every block bench and ``whole`` ran once at each crossing of the
 specification's ranges below, on the extracted core, DAC and bank and
 the schematics of the other blocks. The figures are from
-the run of make crossings at revision 6abb64a, and this page is written from its logs by
+the run of make crossings at revision 47bc13b, and this page is written from its logs by
 doc/crossings.py. The bank code of ``whole`` is 19 at every crossing.
 
 1. Crossings
@@ -50,17 +50,19 @@ Loop trip (mV)                        180.2         186.8         185.1         
 Amplitude at code 0 (mV)              199.7         204.5         212.7         0.002107      0.002327      0.001001      0.5577        0.2031      
 Above target at code 0                1             1             1             0             0             0             0             0           
 Above target at code 29               1             1             1             1             1             1             1             1           
+Step bench: settled code              0             0             0             13            22            24            8             8           
+Step bench: amplitude step (%)        11.27         11.59         11.57         8.159         5.891         4.709         8.547         8.935       
 Bank code nearest 1500 MHz            30            29            28            25            9             10            19            19          
 Its frequency (MHz)                   1499          1500          1500          1500          1502          1502          1500          1499        
 Error over half a step                0.532         0.07797       0.1645        0.08766       0.8173        0.5804        0.09101       0.2459      
-Whole: frequency at bank 19 (MHz)     1548          1545          1543          1538          1469          1474          1507          1508        
-Whole: amplitude before disable (mV)  199.8         206.3         215.2         195.9         201.3         192.9         180.9         209.4       
-Whole: amplitude (mV)                 208           215.2         224.7         202           210.5         200.6         184.3         213.1       
+Whole: frequency at bank 19 (MHz)     1548          1545          1542          1537          1468          1473          1506          1507        
+Whole: amplitude before disable (mV)  204           211           220.2         196.4         201.8         193.3         181.4         210         
+Whole: amplitude (mV)                 208.6         215.9         225.4         202.4         210.9         201           184.9         213.6       
 Whole: tail code                      0             0             0             13            23            24            7             9           
-Whole: start-up (ns)                  16.52         15.9          14.63         15.3          13.29         15.28         16.27         14.27       
-Whole: settle (cycles)                24            24            24            20            20            24            20            20          
+Whole: start-up (ns)                  16.49         15.88         14.61         15.3          13.3          14.61         16.28         14.28       
+Whole: settle (cycles)                19            19            19            16            16            19            16            16          
 Whole: power (uW)                     283.3         341.4         396           309.5         363.8         269.7         300.7         315.3       
-Whole: LO (mV)                        209.9         225.3         241           187.9         187.9         168.9         187.5         203.9       
+Whole: LO (mV)                        210.4         225.8         241.6         188.3         188.2         169.2         187.9         204.3       
 ====================================  ============  ============  ============  ============  ============  ============  ============  ============
 
 3. Failures

@@ -177,22 +177,28 @@ with its fix and the run that now covers it.
      - The DAC step at the calibrated codes was 8 % of amplitude.
      - eats margin
      - Base near 91 uA under an LSB near 7.6 uA at tt, step at most 8.5 %
-       of current over all codes.
-     - row dac_step; row amplitude.
+       of current over all codes. Bench ``step`` runs the search on the
+       tank, one run a trial, and reads the amplitude step below the code
+       that it settles on.
+     - rows dac_step and amplitude_step (at most 9 %) at the corners, and
+       amplitude_step_low (at most 12 %) at eight crossings in
+       signoff/crossings.toml; row amplitude.
    * - R17
      - Cold with fast passives the search ended at code 0.
      - breaks amplitude at a crossing
      - The lower base leaves the tank below the trip at code 0 at the three
        corners and five crossings. At the three -20 C crossings with fast
-       passives code 0 still gives 192 to 206 mV, above the trip, and the
+       passives code 0 still gives 200 to 213 mV, above the trip, and the
        case stays open; a base low enough breaks the 9 % of dac_step.
      - bench ``range``: rows code0_below_trip and code29_above_trip at the
        corners and, in signoff/crossings.toml, at eight crossings.
    * - R18
      - CI took 18 min and ``whole`` 8.7 min a run.
      - eats CI time
-     - Shorter run after calibration, configurations side by side. The
-       drawn DAC array keeps ``whole`` above the 6 min aim.
+     - Shorter run after calibration, configurations side by side, single
+       finger bank devices, noise samples of 1 ns and trials of three
+       cycles (design failures 14 and 19). ``whole`` took 375 to 394 s of
+       CPU at tt, still above the 6 min aim.
      - CI time of each landing; open as whole_time.
 
 3. Review of the plan for the drawn blocks and the model

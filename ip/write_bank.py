@@ -11,7 +11,7 @@ FOLDER = os.path.dirname(os.path.abspath(__file__))
 # ----------------------------------------------------------------------------
 # Capacitor bank
 # ----------------------------------------------------------------------------
-MIM_UNIT    = "cap_cmim      w=2.6u    l=2.6u"
+MIM_UNIT    = "cap_cmim      w=2.68u   l=2.68u"
 FIXED_PAIRS = 8
 BITS        = 5
 

@@ -25,6 +25,11 @@ PLANE_OUT  = 9.2
 SWITCH_UNIT = 1.5
 PULL_UNIT   = 0.15
 
+# MIM unit side and the bottom plate's margin around it (um); the sizes
+# follow ip/write_bank.py
+MIM        = 2.68
+PLATE      = 0.6
+
 # offsets in a bit's first row: gate line, strip start, row wire
 GATE_Y     = 0.3
 STRIP_Y    = 0.73
@@ -66,7 +71,7 @@ def label(layer, text, x, y):
 # ----------------------------------------------------------------------------
 # Kit cells
 # ----------------------------------------------------------------------------
-mim  = layout.create_cell("cmim", "SG13_dev", {"w": "2.6u", "l": "2.6u"})
+mim  = layout.create_cell("cmim", "SG13_dev", {"w": f"{MIM:g}u", "l": f"{MIM:g}u"})
 ptap = layout.create_cell("ptap1", "SG13_dev", {"w": "0.78u", "l": "0.78u"})
 
 # ----------------------------------------------------------------------------
@@ -78,7 +83,7 @@ for bit, rows in BIT_ROWS.items():
         y = row * ROW
 
         # MIM pair and its bottom plate down to the row wire
-        place(mim, -8.2, y + 0.8)
+        place(mim, -5.6 - MIM, y + 0.8)
         if row != rows[-1]:
             rect("metal5", -8.8, y + 4.0, -5.0, y + 4.4)
         for layer in ("via2", "via3", "via4"):
@@ -169,11 +174,12 @@ for index, row in enumerate(FIXED_ROWS):
     def span(x1, x2):
         return (-x2, -x1) if flip else (x1, x2)
 
-    mim_left, _ = span(-3.38, -0.78)
-    plate_left, plate_right = span(-3.98, 1.76)
+    mim_left, _ = span(-0.78 - MIM, -0.78)
+    plate_left, plate_right = span(-0.78 - MIM - PLATE, 1.76)
     via_left, via_right = span(1.24, 1.66)
     top.insert(db.DCellInstArray(mim.cell_index(), db.DTrans(mim_left, y + 0.8)))
-    rect("metal5", plate_left, y + 0.2, plate_right, y + 4.0, mirrored=False)
+    rect("metal5", plate_left, y + 0.8 - PLATE, plate_right, y + 0.8 + MIM + PLATE,
+         mirrored=False)
     for bottom in (1.2, 2.58):
         rect("topvia1", via_left, y + bottom, via_right, y + bottom + 0.42, mirrored=False)
 

@@ -7,7 +7,7 @@
 .include $ROOT/ip/osc_top.spice
 
 * bank code, chosen by hand at tt until the model picks it
-.param bank      = 19
+.param bank      = 16
 
 * Timeline. Reset and enable end in low phases of the clock, whose edges
 * rise at 25 ns + k x 50 ns. The search ends near 0.98 us and lowers det_en

@@ -205,3 +205,14 @@ followers against the replica, and the two sinks), each an offset of a
 few mV divided by the detector's gain of about 0.27. The change was not
 kept; a trip sigma under 6.8 mV needs a lower offset on all three of
 these terms, or a larger detector gain.
+
+21. Bank span short at ff_hot
+-----------------------------
+
+With the fixed part cut to 16 units (note 15), code 31 held 680.8 fF a
+side at ff_hot, where cap_cmim is at its thin end, against the 700 fF of
+row bank_span. The unit MIM is now 2.68 um square rather than 2.6 um, 6 %
+more area in every unit. Bench ``bank`` then gave 717.8 fF at ff_hot
+(785.5 and 853.2 fF at tt and ss_cold) and a largest step of 9.2 fF, and
+bench ``tuning`` put 1500 MHz at codes 14, 10 and 20 (tt, ss_cold,
+ff_hot) and 6 to 24 at the eight crossings, against 9 to 30 before.

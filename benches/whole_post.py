@@ -11,7 +11,7 @@ from osc import measure  # noqa: E402
 
 REFERENCE_PERIOD = 50e-9
 SETTLED_SPAN = 100e-9
-FINAL_SPAN = 150e-9
+FINAL_SPAN = 100e-9  # the deck's last 100 ns, 220 ns after the wake-up
 
 
 def main():

@@ -96,16 +96,16 @@ threshold current (sigma near 1.3 mV) and the comparator's offset (near
 
 Every bench ran once at eight crossings of the specification's ranges, on
 the extracted blocks (doc/crossings.rst, run of ``make crossings`` at
-revision 47bc13b). The calibrated amplitude lay from 184.9 to 225.4 mV, the
-start-up from 13.3 to 16.5 ns and the power from 270 to 396 uW, and the
-bank reached 1500 MHz within half a step at each. At -20 C with fast rsil
-and cap_cmim the base current alone gives 200 to 213 mV, above the trip, so
-the search ends at code 0 there, with the amplitude still inside 160 to
-240 mV; at ff_cold_bcs the 225.4 mV is 0.4 mV over the 225 mV aim at the
-crossings. The amplitude step at the code that the search settles on was
-at most 11.6 % (from code 0 to 1, cold with fast passives). With vdd at
-0.88 V and vddh at 1.08 V the threshold source has 0.13 V across it, and
-the loop's trip falls to 172.5 mV, which gives a calibrated 184.9 mV.
+revision 4d421ce). The calibrated amplitude lay from 190.4 to 218.0 mV, the
+start-up from 16.6 to 18.8 ns and the power from 264 to 394 uW, and the
+bank reached 1500 MHz within half a step at each, at codes 6 to 24. At
+-20 C with fast rsil and cap_cmim the base current alone gives 192 to
+205 mV, above the trip, so the search ends at code 0 there, with the
+amplitude still inside 175 to 225 mV. The amplitude step at the code that
+the search settles on was at most 11.7 % (from code 0 to 1, cold with fast
+passives). With vdd at 0.88 V and vddh at 1.08 V the threshold source has
+0.13 V across it, and the loop's trip falls to about 172 mV, which gives a
+calibrated 192.3 mV.
 
 7. Block figures
 ----------------

@@ -188,7 +188,7 @@ with its fix and the run that now covers it.
      - breaks amplitude at a crossing
      - The lower base leaves the tank below the trip at code 0 at the three
        corners and five crossings. At the three -20 C crossings with fast
-       passives code 0 still gives 200 to 213 mV, above the trip, and the
+       passives code 0 still gives 192 to 205 mV, above the trip, and the
        case stays open; a base low enough breaks the 9 % of dac_step.
      - bench ``range``: rows code0_below_trip and code29_above_trip at the
        corners and, in signoff/crossings.toml, at eight crossings.

@@ -216,3 +216,19 @@ more area in every unit. Bench ``bank`` then gave 717.8 fF at ff_hot
 (785.5 and 853.2 fF at tt and ss_cold) and a largest step of 9.2 fF, and
 bench ``tuning`` put 1500 MHz at codes 14, 10 and 20 (tt, ss_cold,
 ff_hot) and 6 to 24 at the eight crossings, against 9 to 30 before.
+
+22. Final amplitude read on the wake-up overshoot
+-------------------------------------------------
+
+After a wake-up nbias recovers from the switches' charge with a time
+constant near 50 ns, and the amplitude overshoots by about 18 %. The final
+window of ``whole``, 70 to 220 ns after the wake-up, then read 3 to 4 mV
+over the settled amplitude: 212.1 mV at tt against 208.5 mV before the
+disable, with the larger bank unit and bank code 16, over the 210 mV aim
+at tt. The final figures are now read 220 to 320 ns after the wake-up,
+with 30 ns off in place of 60 ns, and gave 208.7 mV at tt. The trials of
+three cycles (note 19) read a code that follows a downward step before the
+amplitude has recovered from its dip, so the search there sees about 1 to
+2 mV less than the settled amplitude and settles on code 9 at tt where
+bench ``step`` settles on code 8. A faster nbias would shorten all three
+waits and is not built.

@@ -59,25 +59,29 @@ temperature has moved by more than 10 C since the last calibration.
 ------------------
 
 The table gives the figures of the bench ``whole`` at each corner, from
-the ``.ci/run`` on a clean clone of revision 92f48c7, on the extracted core,
-DAC and bank. The bank code is set to 19 by hand.
+the ``.ci/run`` on a clean clone of revision 02a57bb, on the extracted core,
+DAC and bank. The bank code is set to 16 by hand. The amplitude, LO and
+power are read 220 to 320 ns after the wake-up, when the wake-up's
+overshoot of about 18 % has decayed.
 
 =============================  ==============  ========  ========  ========
 Figure                         Limit           tt        ss_cold   ff_hot
 =============================  ==============  ========  ========  ========
-Frequency (MHz)                1491 to 1509    1507.2    1476.2    1539.8
-Differential amplitude (mV)    160 to 240      201.1     201.2     203.1
-Amplitude before disable (mV)                  197.6     199.0     197.0
-Start-up from 1 mV (ns)        at most 200     14.9      16.6      14.0
-Settle (reference cycles)      at most 40      24        20        24
-Tail code                                      8         5         12
-Power after calibration (uW)   at most 500     309.7     246.7     388.0
-LO differential peak (mV)      at least 150    198.0     199.7     195.8
+Frequency (MHz)                1491 to 1509    1500.0    1468.7    1532.1
+Differential amplitude (mV)    160 to 240      208.7     196.2     206.9
+Amplitude before disable (mV)                  208.5     196.1     206.3
+Start-up from 1 mV (ns)        at most 200     16.4      18.7      16.0
+Settle (reference cycles)      at most 40      16        16        16
+Tail code                                      9         5         13
+Power after calibration (uW)   at most 500     312.9     244.9     389.4
+LO differential peak (mV)      at least 150    200.8     195.3     195.9
 =============================  ==============  ========  ========  ========
 
 The frequency misses at ss_cold and ff_hot, because one bank code serves
 every corner until the model picks it. The bank reaches 1500 MHz within
-half a step at every corner (codes 15, 10 and 21 by the tuning bench).
+half a step at every corner (codes 14, 10 and 20 by the tuning bench). The
+transient's 20 ps step reads an ideal 1.5 GHz LC 4.4 MHz low
+(benches/lc_step.sp), so the frequencies above are low by about that much.
 
 5. Mismatch
 -----------
@@ -86,10 +90,12 @@ The calibrated amplitude's spread is judged twice at tt, from the same CI
 run. The trip bench (tail DAC for nbias, detector and comparator on a
 driven tank) gives a trip sigma of 8.36 mV over 30 fixed-seed samples, and
 a mean plus and minus 3 sigma of 161.5 to 211.6 mV. Six samples of
-``whole`` give 200.2 to 218.6 mV with a sample sigma of 7.76 mV. Both
-exceed their aims (6.8 mV of trip, 7 mV of amplitude) and stay open. The
-threshold current (sigma near 1.3 mV) and the comparator's offset (near
-1.6 mV) are the largest terms, each divided by the detector's gain of 0.27.
+``whole`` give 192.9 to 213.9 mV with a sample sigma of 9.16 mV; they
+settle on codes 8 and 9, one step of about 8.8 % apart. Both exceed their
+aims (6.8 mV of trip, 7 mV of amplitude) and stay open. A fit of the trip's
+samples gives 6.3 mV of its sigma from the comparator's offset, 3.1 mV
+from the threshold and 4.6 mV from the followers, replica and sinks, each
+an offset divided by the detector's gain of 0.27.
 
 6. Crossings
 ------------
@@ -112,22 +118,24 @@ calibrated 192.3 mV.
 
 The block benches gave the figures below in the same CI run. The
 detector's trip is given at the corner's own temperature, and the trip
-bench's at its drive into a loaded tank.
+bench's at its drive into a loaded tank. The amplitude step is read by
+bench ``step`` below the code that a search against 187.5 mV settles on.
 
 =================================  ========  ========  ========
 Figure                             tt        ss_cold   ff_hot
 =================================  ========  ========  ========
 Inductor Q at 1.5 GHz              10.01
-Start-up margin at 185 uA          1.90      2.53      1.43
+Start-up margin at 185 uA          1.89      2.51      1.43
 DAC current, code 31 (uA)          328.6     310.8     344.2
 Largest DAC step (%)               8.46      8.44      8.47
-Bank, code 31 (fF a side)          744.6     808.3     680.8
-Largest bank step (fF)             7.58      8.50      6.68
+Bank, code 31 (fF a side)          785.5     853.2     717.8
+Largest bank step (fF)             8.21      9.19      7.24
 Buffer gain at 1.5 GHz             0.985     0.975     0.983
 Buffer current rise (%)            0.77      2.31      0.52
 Detector trip, sine bench (mV)     180.6     175.0     183.6
 Loop trip, trip bench (mV)         188.7     181.3     188.2
 Unloading when det_en falls (%)    1.90      1.96      2.01
+Amplitude step, bench step (%)     8.82      8.97      8.64
 Detector tank load (fF)            82.3      82.8      83.1
 Comparator delay at 1 mV (ps)      1036      3621      749
 =================================  ========  ========  ========
@@ -143,14 +151,14 @@ The drawn blocks are shown below, made by doc/plot_layout.py from the GDS
 that ``make layout`` writes. The core is an ABB-AAB row of 10 um fingers
 with end dummies, the DAC an array of 132 units of 1 x 2 um, common-centroid
 by bit with the iref diode at its centre, and the bank a column of unit
-MIMs mirrored about the tank's axis with each bit's switch beside it.
+MIMs of 2.68 um mirrored about the tank's axis with each bit's switch beside it.
 
 ==============  ==============  ==========  ==================
 Block           Size (um)       MOS         Wiring (fF)
 ==============  ==============  ==========  ==================
 osc_core        22.9 x 18.3     20          90.8
 osc_tail_dac    64.1 x 65.3     163         530.3
-osc_cap_bank    18.4 x 133.2    25          240.5
+osc_cap_bank    18.4 x 133.2    25          241.6
 ==============  ==============  ==========  ==================
 
 .. image:: plots/layout.png
@@ -168,4 +176,4 @@ The wake-up at the calibrated code, from the 1 mV imbalance, is shown below.
 .. image:: plots/startup_tt.png
 
 The plots are made by doc/plots.py from the waveform file of the tt run of
-``whole`` by ``signoff sim`` at revision 6abb64a, on the extracted blocks.
+``whole`` in the CI run of revision 02a57bb, on the extracted blocks.

@@ -161,7 +161,8 @@ with its fix and the run that now covers it.
        copy 32 um2 and the sinks 6 um2, all with the unit's finger.
      - bench ``trip``, 30 samples: rows loop_trip_sigma (8.36 mV, open)
        and loop_trip_3sigma (met); row amplitude_mismatch (six samples of
-       ``whole``, 200.2 to 218.6 mV, sigma 7.76 mV).
+       ``whole``, 192.9 to 213.9 mV, sigma 9.16 mV, in the CI run of
+       revision 02a57bb).
    * - R15
      - The loop tripped near 198.6 mV against a sine bench's 184.9 mV, and
        the final amplitude was 220 mV at tt.
@@ -171,7 +172,7 @@ with its fix and the run that now covers it.
        comparator's output. In a schematic run of ``whole`` at tt, with the
        earlier 2 x 4 um unit, the loop's trials put the trip between 182.2
        and 195.8 mV, where the bench reads 188.7 mV. The CI run of revision
-       92f48c7 gives 201.1 mV at tt after calibration.
+       02a57bb gives 208.7 mV at tt after calibration, at code 9.
      - row loop_trip at three corners (open at ss_cold); row amplitude.
    * - R16
      - The DAC step at the calibrated codes was 8 % of amplitude.
@@ -197,8 +198,9 @@ with its fix and the run that now covers it.
      - eats CI time
      - Shorter run after calibration, configurations side by side, single
        finger bank devices, noise samples of 1 ns and trials of three
-       cycles (design failures 14 and 19). ``whole`` took 375 to 394 s of
-       CPU at tt, still above the 6 min aim.
+       cycles (design failures 14 and 19). ``whole`` took 420 s of CPU at
+       tt, still above the 6 min aim; the CI run of revision 02a57bb took
+       1295 s on 8 cores.
      - CI time of each landing; open as whole_time.
 
 3. Review of the plan for the drawn blocks and the model

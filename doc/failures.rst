@@ -186,8 +186,9 @@ also held every code for 200 ns where the amplitude was within 1 % of its
 end value after 100 ns. The noise now draws a sample every 1 ns, scaled
 so that its density at f0 is the tank's 4kT/2Rp, the trials take three
 cycles and the timeline is 0.3 us shorter. The step then sits at its
-20 ps limit, and the run at tt took 375 s of CPU at 1.58 us and 394 s at
-1.53 us on a shared machine, still over the 6 min aim. The 20 ps step
+20 ps limit, and the run at tt took 375 s of CPU at 1.58 us. With the
+later final window of note 22 the deck of the CI run of revision 02a57bb
+runs 1.60 us and took 420 s of CPU alone, still over the 6 min aim. The 20 ps step
 reads an ideal 1.5 GHz LC 4.4 MHz low, against 2.5 MHz at 15 ps
 (benches/lc_step.sp), which the frequency row must allow for.
 
@@ -198,13 +199,14 @@ The comparator's input pair was tried at 80/0.5 um (40 um2) with the
 latch unchanged. Over 30 samples of ``trip`` at tt the trip's sigma read
 7.87 mV against 8.36 mV, and 7.85 mV with the latch's PMOS also at
 8/0.5 um. The trip at the corners moved to 189.4, 183.4 and 192.0 mV (tt,
-ss_cold, ff_hot), out of the 185 to 190 mV row at ff_hot. A fit of the 30
-samples' trip on the comparator's offset and the threshold gave 6.0 mV
-from the offset, 3.1 mV from the threshold and 4.8 mV from the rest (the
-followers against the replica, and the two sinks), each an offset of a
-few mV divided by the detector's gain of about 0.27. The change was not
-kept; a trip sigma under 6.8 mV needs a lower offset on all three of
-these terms, or a larger detector gain.
+ss_cold, ff_hot), out of the 185 to 190 mV row at ff_hot. The change was
+not kept. A fit of the trip's 30 samples in the CI run of revision 02a57bb
+on the comparator's offset and the threshold gives 6.3 mV from the offset
+(sigma 1.56 mV), 3.1 mV from the threshold (0.95 mV) and 4.6 mV from the
+rest (the followers against the replica, and the two sinks), each an
+offset of a few mV divided by the detector's gain of about 0.27. A trip
+sigma under 6.8 mV needs a lower offset on all three of these terms, or a
+larger detector gain.
 
 21. Bank span short at ff_hot
 -----------------------------

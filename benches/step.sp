@@ -85,44 +85,39 @@ let amp_of = vector(32) * 0 - 1
 let target = 187.5
 
 * ----------------------------------------------------------------------------
-* The search, one run a trial
+* The search, one run a trial, then the codes of the step
 * ----------------------------------------------------------------------------
+* Passes 0 to 4 are the search's trials. After them the settled code is set
+* as the logic sets it: the largest code below the target plus one, or 0
+* when code 0 also reaches the target. Passes 5 to 7 run the codes of the
+* step that no trial ran: the one below the settled code and the settled
+* code, or codes 0 and 1 where the search ends at 0.
 let below = 0
 let bit = 16
-while bit ge 1
-  let trial = below + bit
-  set trial_text = "$&trial"
-  alterparam code = $trial_text
-  reset
-  tran 20p 90n
-  let diff = v(tank_p) - v(tank_n)
-  meas tran diff_pp pp diff from=70n to=90n > /dev/null
-  set amp_text = "$&diff_pp"
-  destroy all
-  setplot const
-  let amp_of[trial] = $amp_text / 2 * 1000
-  if amp_of[trial] lt target
-    let below = trial
+let pass = 0
+while pass lt 8
+  if pass lt 5
+    let wanted = below + bit
   end
-  let bit = floor(bit / 2)
-end
-
-* The settled code as the logic sets it: the largest code below the target
-* plus one, or 0 when code 0 also reaches the target. The step is the one
-* below the settled code, or from code 0 to 1 where the search ends at 0.
-let settled = below + 1
-if settled gt 31
-  let settled = 31
-end
-let zero_check = below eq 0
-let lower = settled - 1
-let upper = settled
-let zero_code = lower
-if zero_check
-  let zero_code = 0
-end
-foreach which lower upper zero_code
-  let wanted = $which
+  if pass eq 5
+    let settled = below + 1
+    if settled gt 31
+      let settled = 31
+    end
+    let zero_check = below eq 0
+    let lower = settled - 1
+    let upper = settled
+    let wanted = lower
+  end
+  if pass eq 6
+    let wanted = upper
+  end
+  if pass eq 7
+    let wanted = lower
+    if zero_check
+      let wanted = 0
+    end
+  end
   if amp_of[wanted] lt 0
     set wanted_text = "$&wanted"
     alterparam code = $wanted_text
@@ -135,6 +130,13 @@ foreach which lower upper zero_code
     setplot const
     let amp_of[wanted] = $amp_text / 2 * 1000
   end
+  if pass lt 5
+    if amp_of[wanted] lt target
+      let below = wanted
+    end
+    let bit = floor(bit / 2)
+  end
+  let pass = pass + 1
 end
 if zero_check
   if amp_of[0] ge target

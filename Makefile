@@ -6,7 +6,7 @@ CORNER  ?= tt
 PYTHON  ?= python3
 BUILD   := build
 
-.PHONY: all logic logic-bench layout whole bench crossings test clean
+.PHONY: all logic logic-bench logic-model layout whole bench drift sweep crossings test clean
 
 all: logic
 
@@ -23,9 +23,9 @@ $(BUILD)/logic/osc_sar.vvp: logic/osc_sar.sv logic/osc_sar_cosim.sv
 logic-bench: $(BUILD)/logic/logic_tb.vvp
 	vvp -n $<
 
-$(BUILD)/logic/logic_tb.vvp: logic/osc_sar.sv benches/logic_tb.sv
+$(BUILD)/logic/logic_tb.vvp: logic/osc_sar.sv benches/logic_tb.sv benches/logic_model.svh
 	mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ -s logic_tb logic/osc_sar.sv benches/logic_tb.sv
+	iverilog -g2012 -I benches -o $@ -s logic_tb logic/osc_sar.sv benches/logic_tb.sv
 
 # ----------------------------------------------------------------------------
 # Layout of the drawn blocks
@@ -49,12 +49,35 @@ whole: logic
 bench: logic
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# stored code 10 C either side of the calibration at tt, recorded in the datasheet
+drift: logic layout
+	mkdir -p $(BUILD)/drift
+	signoff sim $(CONFIG) drift --corner tt --samples 0 --out $(BUILD)/signoff/drift \
+	  > $(BUILD)/drift/drift.txt 2>&1
+	cat $(BUILD)/drift/drift.txt
+
+# model curves against tank runs at the three corners, for doc/plots.py
+sweep: layout
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim $(CONFIG) sweep --corner $$corner --samples 0 \
+	    --out $(BUILD)/signoff/sweep_$$corner > $(BUILD)/sweep_$$corner.txt 2>&1 & \
+	done; wait
+	cat $(BUILD)/sweep_*.txt
+
+# model amplitudes for the logic bench, from the model at the three corners
+logic-model: layout
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim $(CONFIG) model --corner $$corner --samples 0 \
+	    --out $(BUILD)/signoff/m_$$corner || exit 1; \
+	done
+	$(PYTHON) benches/write_logic_model.py
+
 # every bench once at every crossing, recorded in doc/crossings.rst
 # Each crossing runs from its own copy of the configuration, because a
 # configuration's run folder is emptied by every run of it.
 CROSSINGS := ss_cold_bcs tt_cold_bcs ff_cold_bcs ff_hot_low ff_hot_wcs ss_hot_wcs \
              tt_core_high tt_core_low
-CROSSING_BENCHES := core dac bank buffer detector comparator trip range step tuning whole
+CROSSING_BENCHES := core dac bank buffer detector comparator trip range step tuning model whole
 
 crossings: $(CROSSINGS:%=$(BUILD)/crossings/%.txt)
 

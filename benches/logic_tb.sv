@@ -18,23 +18,28 @@ module logic_tb;
     logic       det_en;
     logic       cal_done;
     logic       clock_enable;
-    int         target = 10;
+    int         corner = 0;
+    int         trip_uv;
     int         failures = 0;
     int         unknown = 0;
     int         edges = 0;
     int         start_edge = 0;
+    int         expected;
+
+    `include "logic_model.svh"
 
     // ------------------------------------------------------------------------
     // Clock, clock gate and amplitude stand-in
     // ------------------------------------------------------------------------
     // The gate latch is transparent while clk is low, as the kit's lgcp cell.
     // comp follows the comparator's timing: decided on a rising edge, valid
-    // 3 ns later, and 1 when the code reaches the amplitude target.
+    // 3 ns later, and 1 when the model's amplitude at the code and corner
+    // reaches the trip.
     always #(PERIOD / 2) if (clk_run) clk = ~clk;
     always @(clk or clock_enable) if (!clk) gate_latch = clock_enable;
     wire gated_clk = clk & gate_latch;
     always @(posedge clk) edges++;
-    always @(posedge clk) if (det_en) #3 comp = (tail >= target);
+    always @(posedge clk) if (det_en) #3 comp = (model_amplitude_uv(corner, tail) >= trip_uv);
 
     osc_sar dut (
         .clk          (gated_clk),
@@ -77,6 +82,13 @@ module logic_tb;
         require({name, " cycles"}, edges - start_edge <= LIMIT);
     endtask
 
+    // lowest code at the trip, 31 if none
+    function automatic int expected_code();
+        for (int code = 0; code < 32; code++)
+            if (model_amplitude_uv(corner, code) >= trip_uv) return code;
+        return 31;
+    endfunction
+
     task automatic pulse_reset();
         rst_n = 1'b0;
         #30;
@@ -97,19 +109,21 @@ module logic_tb;
         en    = 1'b0;
         #11;
         check_known("after reset");
+        trip_uv = TRIP_UV;
+        expected = expected_code();
 
         // search from reset with en high
         en = 1'b1;
         #20;
         rst_n = 1'b1;
         start_edge = edges;
-        require_search("normal", 10);
+        require_search("normal", expected);
 
         // en after the search only gates the tail, the code is held
         #100 en = 1'b0;
         #200 en = 1'b1;
         #300;
-        require("code held", tail === 5'd10 && cal_done);
+        require("code held", tail === expected[4:0] && cal_done);
 
         // reset released with en low, en rising late
         en = 1'b0;
@@ -118,7 +132,7 @@ module logic_tb;
         require("idle while en low", !cal_done && tail === 5'd0 && !det_en);
         #7 en = 1'b1;
         start_edge = edges;
-        require_search("late en", 10);
+        require_search("late en", expected);
 
         // low pulse on en shorter than a period, in the bit 4 trial
         pulse_reset();
@@ -128,7 +142,7 @@ module logic_tb;
         #30 en = 1'b1;
         start_edge = edges;
         require("pulse abandons", tail === 5'd0 && !det_en);
-        require_search("pulse", 10);
+        require_search("pulse", expected);
 
         // en low while clk_ref is stopped
         pulse_reset();
@@ -141,14 +155,26 @@ module logic_tb;
         en = 1'b1;
         #100 clk_run = 1'b1;
         start_edge = edges;
-        require_search("stopped clock", 10);
+        require_search("stopped clock", expected);
 
-        // every target, saturating at 31
-        for (int code = 0; code <= 33; code++) begin
-            target = code;
+        // each corner's amplitudes at the trip, against the model's own code
+        for (corner = 0; corner < MODEL_CORNERS; corner++) begin
             pulse_reset();
-            require_search($sformatf("target %0d", code), code > 31 ? 31 : code);
+            require_search(model_corner_name(corner), expected_code());
+            require({model_corner_name(corner), " model code"},
+                    expected_code() == model_calibrated_code(corner));
         end
+
+        // every code, by trips at the tt amplitudes, then above code 31
+        corner = 0;
+        for (int code = 0; code < 32; code++) begin
+            trip_uv = model_amplitude_uv(corner, code);
+            pulse_reset();
+            require_search($sformatf("trip at code %0d", code), code);
+        end
+        trip_uv = model_amplitude_uv(corner, 31) + 1;
+        pulse_reset();
+        require_search("trip above code 31", 31);
 
         $display("unknown_outputs = %0d", unknown);
         $display("failures = %0d", failures);

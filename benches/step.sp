@@ -12,7 +12,7 @@ amplitude step at the code that the search settles on
 .include $ROOT/ip/osc_inductor.spice
 
 .param code   = 16
-.param bank   = 16                 $ bank code of whole
+.param bank   = 16                 $ bank code that the model picks at tt
 .param rbit   = 100
 
 * ----------------------------------------------------------------------------

@@ -6,20 +6,20 @@
 .include $ROOT/ip/osc_control.spice
 .include $ROOT/ip/osc_top.spice
 
-* bank code, chosen by hand at tt until the model picks it
-.param bank      = 16
+* The bank code comes from the model's frequency part, run first by
+* benches/whole.py at the same corner and sample.
 
 * Timeline. Reset and enable end in low phases of the clock, whose edges
-* rise at 25 ns + k x 50 ns. The search ends near 0.98 us and lowers det_en
-* (22 cycles at most, 1.13 us); the amplitude before the disable is read
-* over the 100 ns before toff. The tank rings down in a few ns, so 30 ns
+* rise at 25 ns + k x 50 ns. The search lowers det_en near 0.93 us (1.08 us
+* with the code 0 trial), and the amplitude before the disable is read over
+* the 60 ns before toff. The tank rings down in a few ns, so 30 ns
 * off is a cold start. After the wake-up nbias recovers with a time
 * constant near 50 ns and the amplitude overshoots by about 18 %, so the
 * final figures are read over the last 100 ns, 220 to 320 ns after ton.
 .param treset    = 10n
-.param tenable   = 50n
-.param toff      = 1.25u
-.param ton       = 1.28u
+.param tenable   = 20n
+.param toff      = 1.15u
+.param ton       = 1.18u
 .param cload     = 50f
 .param rsource   = 100
 .param tedge     = 1n
@@ -94,7 +94,7 @@ set wr_singlescale
 set wr_vecnames
 save v(xtop.tank_p) v(xtop.tank_n) v(lo_p) v(lo_n) v(clk_ref) v(rst_n) v(en)
 + v(tail4) v(tail3) v(tail2) v(tail1) v(tail0) v(cal_done) v(vdd) v(vddh) i(VDD) i(VDDH)
-tran 20p 1.60u
+tran 20p 1.50u
 let tank = v(xtop.tank_p) - v(xtop.tank_n)
 let lo = v(lo_p) - v(lo_n)
 let idd = -i(VDD)

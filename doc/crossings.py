@@ -6,9 +6,6 @@ import re
 import sys
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
-# the bank code that whole is run at, read from its deck
-with open(os.path.join(ROOT, "benches", "whole.sp")) as deck:
-    BANK = re.search(r"^\.param\s+bank\s*=\s*(\d+)", deck.read(), re.M).group(1)
 
 CROSSINGS = ["ss_cold_bcs", "tt_cold_bcs", "ff_cold_bcs", "ff_hot_low", "ff_hot_wcs",
              "ss_hot_wcs", "tt_core_high", "tt_core_low"]
@@ -36,7 +33,15 @@ FIGURES = [
     ("tuning", "bank_code", "Bank code nearest 1500 MHz"),
     ("tuning", "freq_mhz", "Its frequency (MHz)"),
     ("tuning", "error_over_half_step", "Error over half a step"),
-    ("whole", "freq_mhz", f"Whole: frequency at bank {BANK} (MHz)"),
+    ("model", "bank_code", "Model: bank code"),
+    ("model", "freq_pred_mhz", "Model: frequency (MHz)"),
+    ("model", "freq_reach", "Model: error over half a step"),
+    ("model", "tail_code", "Model: calibrated code"),
+    ("model", "amp_error_pct", "Model: amplitude error (%)"),
+    ("model", "pn_dbc", "Model: phase noise, estimate (dBc/Hz)"),
+    ("whole", "bank_code", "Whole: bank code, model's"),
+    ("whole", "freq_pred_mhz", "Whole: model's frequency (MHz)"),
+    ("whole", "freq_mhz", "Whole: frequency (MHz)"),
     ("whole", "settled_amp_mv", "Whole: amplitude before disable (mV)"),
     ("whole", "amp_mv", "Whole: amplitude (mV)"),
     ("whole", "tail_code", "Whole: tail code"),
@@ -92,7 +97,8 @@ def main(folder, run_name):
         "specification's ranges below, on the extracted core, DAC and bank and",
         "the schematics of the other blocks. The figures are from",
         f"{run_name}, and this page is written from its logs by",
-        f"doc/crossings.py. The bank code of ``whole`` is {BANK} at every crossing.",
+        "doc/crossings.py. ``whole`` runs at the bank code that the model's",
+        "frequency part picks in the same run.",
         "",
         "1. Crossings",
         "------------",

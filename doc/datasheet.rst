@@ -50,40 +50,103 @@ en abandons the search, because both synchroniser flops clear
 asynchronously. After the search, en only opens and closes the tail
 switches, and each rising en restarts the oscillator at the stored code.
 
+The bank code is set on the bank pins. The Python model (osc/model.py)
+picks it at each corner from the block runs and one tank run, as the code
+whose predicted frequency is nearest 1500 MHz (section 5).
+
 iref follows 1/R_rsil and the tank's loss follows the inductor's metal, so
-a code calibrated at one temperature gives less amplitude, or none, when
-the die warms. rst_n must be pulsed to calibrate again whenever the
-temperature has moved by more than 10 C since the last calibration.
+a code calibrated at one temperature gives more amplitude when the die
+cools and less when it warms. In ``make drift`` at tt (bank 16), the code
+calibrated at 27 C (code 8, 194.6 mV) restarted from 1 mV at 17 C with
+217.5 mV (model 216.7 mV, start-up margin 1.71) in 21.0 ns, and at 37 C
+with 172.3 mV (model 174.2 mV, margin 1.46) in 27.7 ns. rst_n must be
+pulsed to calibrate again whenever the die temperature has moved by more
+than 10 C since the last calibration. The rule rests on this one run at
+tt, and the mismatch of section 6 comes on top of it.
 
 4. Characteristics
 ------------------
 
-The table gives the figures of the bench ``whole`` at each corner, from
-the ``.ci/run`` on a clean clone of revision 02a57bb, on the extracted core,
-DAC and bank. The bank code is set to 16 by hand. The amplitude, LO and
-power are read 220 to 320 ns after the wake-up, when the wake-up's
-overshoot of about 18 % has decayed.
+The table gives the figures of the bench ``whole`` at each corner, at the
+bank code that the model's frequency part picks in the same run, on the
+extracted core, DAC and bank (transistors). They come from single
+``signoff sim`` runs of the working tree that became this landing: tt and
+ff_hot before the timeline was cut by 100 ns, ss_cold after it. The
+amplitude, LO and power are read 220 to 320 ns after the wake-up, when the
+wake-up's overshoot of about 18 % has decayed.
 
 =============================  ==============  ========  ========  ========
 Figure                         Limit           tt        ss_cold   ff_hot
 =============================  ==============  ========  ========  ========
-Frequency (MHz)                1491 to 1509    1500.0    1468.7    1532.1
-Differential amplitude (mV)    160 to 240      208.7     196.2     206.9
-Amplitude before disable (mV)                  208.5     196.1     206.3
-Start-up from 1 mV (ns)        at most 200     16.4      18.7      16.0
-Settle (reference cycles)      at most 40      16        16        16
-Tail code                                      9         5         13
-Power after calibration (uW)   at most 500     312.9     244.9     389.4
-LO differential peak (mV)      at least 150    200.8     195.3     195.9
+Bank code (model)                              16        10        23
+Frequency, model (MHz)                         1500.2    1501.6    1498.8
+Frequency (MHz)                1491 to 1509    1500.0    1501.2    1498.8
+Differential amplitude (mV)    160 to 240      208.7     189.6     208.5
+Start-up from 1 mV (ns)        at most 200     16.4      18.3      17.0
+Settle (reference cycles)      at most 40      16        18        19
+Tail code                                      9         4         14
+Power after calibration (uW)   at most 500     312.9     (239.4)   (396.6)
+LO differential peak (mV)      at least 150    200.8     187.0     200.2
 =============================  ==============  ========  ========  ========
 
-The frequency misses at ss_cold and ff_hot, because one bank code serves
-every corner until the model picks it. The bank reaches 1500 MHz within
-half a step at every corner (codes 14, 10 and 20 by the tuning bench). The
+Power in parentheses lies outside its row, which holds at tt. The
 transient's 20 ps step reads an ideal 1.5 GHz LC 4.4 MHz low
-(benches/lc_step.sp), so the frequencies above are low by about that much.
+(benches/lc_step.sp). The model's fit run uses the same step, so the
+model predicts what ``whole`` reads, and the true frequencies lie about
+0.3 % above the table's.
 
-5. Mismatch
+5. Model
+--------
+
+The model bench (``model``) simulates the blocks at the corner it is
+given: the bank one bit at a time, the inductor, the tail DAC into the
+pair at every code (current and the pair's differential conductance), the
+idle tank's loss from 1.2 to 1.9 GHz, and the loaded tank (det_en low, the
+buffer into 50 fF) from a kick. Its equations, per tank side, are
+
+- f(b) = 1 / (2 pi sqrt(L C(b))), C(b) = C_fixed + C_bank0 + sum of b_k C_k,
+  with L from the inductor at 10 MHz and C_fixed fitted on one tank run at
+  bank 16 and the tail code that the model predicts;
+- A(t) = (4/pi) eta I(t) R_p, eta = k (pi/4) G1(A / 2 k V_s), G1 the
+  fundamental of the pair's tanh, V_s = I / (4 |g|) from the pair's
+  conductance g, and k fitted on the same run;
+- L(1 MHz) = 10 log10((2 F k T / P_s) (f0 / (2 Q df))^2), with F the
+  biased tank's input noise from .noise over 4kT/R_p of its loss,
+  P_s = A^2 / (2 R_diff) and Q = R_diff / (2 pi f0 2L).
+
+The calibrated code is the lowest whose amplitude reaches 187.5 mV x 1.03,
+the loop's trip raised by the unloading when det_en falls. The amplitude
+is judged against the transistors 2 and 4 codes either side of the fit
+code. The table gives the bench's figures at each corner, from single
+``signoff sim`` runs of the working tree that became this landing.
+
+=================================  ========  ========  ========
+Figure                             tt        ss_cold   ff_hot
+=================================  ========  ========  ========
+Bank code                          16        10        23
+Predicted frequency (MHz)          1500.2    1501.6    1498.8
+Error over half a bank step        0.09      0.53      0.50
+Fit tail code                      9         5         13
+Scale k                            1.317     1.350     1.287
+R_p a side (Ohm)                   921.2     1096.9    773.3
+Loaded Q                           9.78      11.63     8.22
+Calibrated code, model             8         5         13
+Amplitude error, worst (%)         1.06      1.73      0.66
+Noise factor F                     2.14      2.39      2.04
+Phase noise at 1 MHz, estimate     -110.0    -111.5    -108.7
+=================================  ========  ========  ========
+
+The phase noise is an estimate in every table and plot: ngspice has no
+periodic noise analysis, and F comes from .noise of the tank with the pair
+biased at its DC point, which misses the noise folded by the pair's
+switching. It meets the -102 dBc/Hz row and the -107 dBc/Hz stretch at
+every corner. A run of the bench ``sweep`` (``make sweep``) checked the
+model's frequency against tank runs at nine bank codes per corner, within
+1.3 MHz near the picked codes and 3.4 MHz at code 0. At ff_hot, code 5
+lies just above start-up (41 mV on transistors, 34 mV in the model); it
+is outside the codes judged there.
+
+6. Mismatch
 -----------
 
 The calibrated amplitude's spread is judged twice at tt, from the same CI
@@ -97,12 +160,13 @@ samples gives 6.3 mV of its sigma from the comparator's offset, 3.1 mV
 from the threshold and 4.6 mV from the followers, replica and sinks, each
 an offset divided by the detector's gain of 0.27.
 
-6. Crossings
+7. Crossings
 ------------
 
 Every bench ran once at eight crossings of the specification's ranges, on
 the extracted blocks (doc/crossings.rst, run of ``make crossings`` at
-revision 4d421ce). The calibrated amplitude lay from 190.4 to 218.0 mV, the
+revision 4d421ce, with bank code 16 set by hand, before the model; it was
+not run again with the model). The calibrated amplitude lay from 190.4 to 218.0 mV, the
 start-up from 16.6 to 18.8 ns and the power from 264 to 394 uW, and the
 bank reached 1500 MHz within half a step at each, at codes 6 to 24. At
 -20 C with fast rsil and cap_cmim the base current alone gives 192 to
@@ -113,7 +177,7 @@ passives). With vdd at 0.88 V and vddh at 1.08 V the threshold source has
 0.13 V across it, and the loop's trip falls to about 172 mV, which gives a
 calibrated 192.3 mV.
 
-7. Block figures
+8. Block figures
 ----------------
 
 The block benches gave the figures below in the same CI run. The
@@ -144,7 +208,7 @@ The detector's trip moves from 179.6 to 180.7 mV over -20 to 85 C at tt.
 The loop's trip is low at ss_cold because the threshold current falls with
 the drain voltage of its PMOS source at vddh of 1.08 V.
 
-8. Layout
+9. Layout
 ---------
 
 The drawn blocks are shown below, made by doc/plot_layout.py from the GDS
@@ -163,8 +227,8 @@ osc_cap_bank    18.4 x 133.2    25          241.6
 
 .. image:: plots/layout.png
 
-9. Plots
---------
+10. Plots
+---------
 
 The calibration at tt is shown below: the tank's differential peak and the
 tail code against time, through the search, the disable and the wake-up.
@@ -175,5 +239,21 @@ The wake-up at the calibrated code, from the 1 mV imbalance, is shown below.
 
 .. image:: plots/startup_tt.png
 
-The plots are made by doc/plots.py from the waveform file of the tt run of
-``whole`` in the CI run of revision 02a57bb, on the extracted blocks.
+The model against the transistors is shown below: frequency against bank
+code at the fit's tail code, and amplitude against tail code at the picked
+bank code, with the calibration target dashed.
+
+.. image:: plots/freq_bank.png
+
+.. image:: plots/amp_tail.png
+
+The phase-noise estimate against offset is shown below. It is the Leeson
+figure at 1 MHz carried at -20 dB a decade, so it holds only where the
+tank's 1/f^2 region does; the -102 dBc/Hz row is dashed.
+
+.. image:: plots/phase_noise.png
+
+The plots are made by doc/plots.py from the tt run of ``whole`` (waveform
+file) and the ``model`` and ``sweep`` runs at the three corners described
+above, all single ``signoff sim`` runs of the working tree that became
+this landing, on the extracted blocks.

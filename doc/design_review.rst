@@ -227,13 +227,24 @@ below.
    * - P2
      - A model fitted on the figure it is judged by agrees by
        construction.
-     - The model is judged at tail codes outside its fit.
-     - not built yet (the model).
+     - The model fits C_fixed and its scale k on one tank run at bank 16
+       and the tail code that it predicts, and is judged at tail codes 2
+       and 4 either side of that code, at the bank code that it picks. A
+       row of the project's own (model_frequency) holds the predicted
+       frequency at the pick within half a bank step of 1500 MHz.
+     - rows model_agreement and model_frequency (bench ``model``); the
+       planted fault bank_unit_small (unit MIM of half the area) fails
+       model_frequency.
    * - P3
      - ``whole`` at the crossings inside CI overruns 30 min.
      - Crossings run once outside CI (``make crossings``); only mended
        cases stay as rows on short benches in signoff/crossings.toml.
-     - doc/crossings.rst; signoff/crossings.toml.
+       ``whole`` runs the model's frequency part first, from its own
+       block runs at the same corner and sample, and only the corners'
+       frequency is judged.
+     - doc/crossings.rst (run at revision 4d421ce, before the model;
+       not run again with it, listed in signoff/pending);
+       signoff/crossings.toml; row frequency.
    * - P4
      - Single-MIM bits fail LVS against unit arrays.
      - The DAC and bank schematics are typed out as unit arrays by

@@ -234,3 +234,32 @@ amplitude has recovered from its dip, so the search there sees about 1 to
 2 mV less than the settled amplitude and settles on code 9 at tt where
 bench ``step`` settles on code 8. A faster nbias would shorten all three
 waits and is not built.
+
+23. Model amplitude with a constant efficiency
+-----------------------------------------------
+
+The first model took A = (4/pi) eta I R_p with eta constant, fitted at one
+tail code. The tank runs at tt gave eta from 0.53 at code 1 to 1.29 at
+code 25 (bank 16, R_p of the idle tank), and the fit at code 9 missed code
+5 by 13.5 %. The describing function of the pair's tanh, with its slope
+voltage from the pair's small-signal conductance, and the scale k on eta
+alone, still missed by 11.4 % at ss_cold (code 13) and 128 % at ff_hot
+(code 5, 41 mV just above start-up), because k also raised the
+small-signal loop gain and so moved the start-up current. The average
+tail current in oscillation is the DC current within 1 %, so the excess
+comes from the tail capacitance feeding the pair in pulses at large swing.
+Putting k on the slope voltage too (eta = k (pi/4) G1(A / 2 k V_s)) keeps
+the start-up current and gives at most 1.7 % at the corners' checks. The
+tank's loss is read at the fit run's own frequency, because the
+inductor's series loss moves R_p by 3 % across 50 MHz, and the uniform 5
+to 8 % error of the first runs at ss_cold and ff_hot came from reading it
+at 1500 MHz.
+
+24. Model run stopped by the planted bank fault
+-----------------------------------------------
+
+Under the planted fault bank_unit_small the tank at bank 16 runs at
+1737 MHz, outside the 1.4 to 1.6 GHz grid of the tank's loss, and the
+model bench stopped with an error instead of printing a figure, which is
+no catch. The grid now spans 1.2 to 1.9 GHz, and the fault gives
+freq_reach of 120 at tt and 151 at ff_hot.

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
-# plots.py    datasheet plots from the whole-circuit run
+# plots.py    datasheet plots from whole, model and sweep runs
 # ----------------------------------------------------------------------------
+import json
 import os
 import sys
 
@@ -51,8 +52,77 @@ def startup(source, target):
     figure.savefig(target, dpi=90)
 
 
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
+
+
+def frequency_by_bank(records, target):
+    figure, axis = plt.subplots(figsize=(6.4, 3.4))
+    for corner, record in records.items():
+        codes = np.arange(len(record["freq_by_code"]))
+        axis.plot(codes, np.array(record["freq_by_code"]) / 1e6, color=COLOURS[corner],
+                  label=f"{corner}, model")
+        axis.plot(record["bank_codes"], np.array(record["bank_freq"]) / 1e6, "o",
+                  color=COLOURS[corner], markersize=4, label=f"{corner}, transistors")
+    axis.axhspan(1491, 1509, color="tab:gray", alpha=0.2)
+    axis.set_xlabel("bank code")
+    axis.set_ylabel("frequency (MHz)")
+    axis.legend(fontsize=7, ncol=2)
+    axis.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(target, dpi=90)
+
+
+def amplitude_by_tail(records, target):
+    figure, axis = plt.subplots(figsize=(6.4, 3.4))
+    for corner, record in records.items():
+        codes = np.arange(len(record["amp_by_code"]))
+        axis.plot(codes, np.array(record["amp_by_code"]) * 1e3, color=COLOURS[corner],
+                  label=f"{corner}, model")
+        axis.plot(record["tail_codes"], np.array(record["tail_amp"]) * 1e3, "o",
+                  color=COLOURS[corner], markersize=4, label=f"{corner}, transistors")
+    axis.axhline(next(iter(records.values()))["target_amp"] * 1e3, color="tab:gray",
+                 linestyle="--", linewidth=0.8)
+    axis.set_xlabel("tail code")
+    axis.set_ylabel("differential peak (mV)")
+    axis.legend(fontsize=7, ncol=2)
+    axis.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(target, dpi=90)
+
+
+def phase_noise(models, target):
+    offsets = np.logspace(4, 7, 61)
+    figure, axis = plt.subplots(figsize=(6.4, 3.0))
+    for corner, record in models.items():
+        at_1mhz = record["pn_dbc"]
+        axis.semilogx(offsets, at_1mhz - 20 * np.log10(offsets / 1e6), color=COLOURS[corner],
+                      label=f"{corner} (estimate)")
+    axis.axhline(-102, color="tab:gray", linestyle="--", linewidth=0.8)
+    axis.set_xlabel("offset (Hz)")
+    axis.set_ylabel("phase noise (dBc/Hz)")
+    axis.legend(fontsize=7)
+    axis.grid(True, which="both", alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(target, dpi=90)
+
+
+def load(pattern):
+    records = {}
+    for corner in CORNERS:
+        with open(pattern.format(corner=corner)) as handle:
+            records[corner] = json.load(handle)
+    return records
+
+
 if __name__ == "__main__":
+    if len(sys.argv) != 4:
+        raise SystemExit("usage: python3 doc/plots.py WHOLE_TXT SWEEP_JSON_PATTERN MODEL_JSON_PATTERN")
     source = sys.argv[1]
     folder = os.path.join(os.path.dirname(__file__), "plots")
     whole(source, os.path.join(folder, "whole_tt.png"))
     startup(source, os.path.join(folder, "startup_tt.png"))
+    sweeps = load(sys.argv[2])
+    frequency_by_bank(sweeps, os.path.join(folder, "freq_bank.png"))
+    amplitude_by_tail(sweeps, os.path.join(folder, "amp_tail.png"))
+    phase_noise(load(sys.argv[3]), os.path.join(folder, "phase_noise.png"))

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# whole_post.py    figures of the whole-circuit run
+# whole.py    whole oscillator at the model's bank code
 # ----------------------------------------------------------------------------
 import os
 import sys
@@ -7,15 +7,15 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.getcwd())
-from osc import measure  # noqa: E402
+from osc import measure, model, spice  # noqa: E402
+from osc.model_runs import frequency_part  # noqa: E402
 
 REFERENCE_PERIOD = 50e-9
-SETTLED_SPAN = 100e-9
+SETTLED_SPAN = 60e-9
 FINAL_SPAN = 100e-9  # the deck's last 100 ns, 220 ns after the wake-up
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
+def figures(folder):
     data = measure.read_wrdata(os.path.join(folder, "whole.txt"))
     time = data["time"]
     vddh = float(np.median(data["v(vddh)"]))
@@ -58,9 +58,20 @@ def main():
     print(f"cal_done = {done}")
 
 
+def main():
+    folder, header, netlist = spice.environment()
+    fit = frequency_part(folder, header, netlist)
+    bank = fit["bank"]
+    print(f"bank_code = {bank}")
+    print(f"freq_pred_mhz = {fit['freq_by_code'][bank] / 1e6:.3f}")
+    spice.run(os.path.join("benches", "whole.sp"), "whole", {"bank": bank},
+              folder, header, netlist)
+    figures(folder)
+
+
 if __name__ == "__main__":
     try:
         main()
-    except measure.MeasureError as error:
-        print(f"whole_post: {error}", file=sys.stderr)
+    except (spice.SpiceError, model.ModelError, measure.MeasureError, KeyError) as error:
+        print(f"whole: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,0 +1,58 @@
+# ----------------------------------------------------------------------------
+# constraint.sdc    timing constraints of the search logic
+# ----------------------------------------------------------------------------
+current_design osc_sar
+
+# ----------------------------------------------------------------------------
+# Clock
+# ----------------------------------------------------------------------------
+# clk is clk_ref, 20 MHz, after the kit clock gate of the control boundary.
+create_clock -name clk_ref -period 50.0 [get_ports clk]
+set_driving_cell -lib_cell sg13g2_lgcp_1 -pin GCLK [get_ports clk]
+
+set_clock_uncertainty -setup 0.2  [get_clocks clk_ref]
+set_clock_uncertainty -hold  0.05 [get_clocks clk_ref]
+
+# On-chip variation, 5 % on cells and nets
+set_timing_derate -early 0.95
+set_timing_derate -late  1.05
+
+# ----------------------------------------------------------------------------
+# Boundary cells
+# ----------------------------------------------------------------------------
+# Inputs come through the boundary's sg13g2_buf_1. Outputs see at most 7 fF
+# (an AND input, a read-back buffer and the wire), set as 10 fF.
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {rst_n en comp}]
+set_load 0.010 [all_outputs]
+
+# ----------------------------------------------------------------------------
+# Comparator decision
+# ----------------------------------------------------------------------------
+# comp is the comparator's SR latch, set by the same clk_ref edge through its
+# own clock gate. The comparator delay row bounds it at 10 ns; it was 0.75 ns
+# at ff_hot with a 1 mV input, and a larger input only decides sooner,
+# so 0.3 ns is kept as the earliest change.
+set_input_delay -clock clk_ref -max 10.0 [get_ports comp]
+set_input_delay -clock clk_ref -min 0.3  [get_ports comp]
+
+# ----------------------------------------------------------------------------
+# Asynchronous inputs
+# ----------------------------------------------------------------------------
+# en only clears and releases the block's own two-flop synchroniser, and
+# rst_n clears the flops at any time, so neither has a clock edge to time
+# against. Each gets the zero input delay that check_setup asks for, then a
+# bound of 5 ns from the port in place of the clocked check, and no hold check.
+set_input_delay -clock clk_ref 0.0 [get_ports {rst_n en}]
+set_max_delay 5.0 -ignore_clock_latency -from [get_ports {rst_n en}]
+set_false_path -hold -from [get_ports {rst_n en}]
+
+# ----------------------------------------------------------------------------
+# Outputs
+# ----------------------------------------------------------------------------
+# det_en and clock_enable reach the enables of kit clock gates, whose latches
+# close on the next clk_ref edge; tail and cal_done reach the AND cells of the
+# DAC switches and read-back buffers. 5 ns covers those cells and the gates'
+# setup. The latches close on the launching edge itself, so the register's
+# own delay holds them and no minimum is added.
+set_output_delay -clock clk_ref -max 5.0 [all_outputs]
+set_output_delay -clock clk_ref -min 0.0 [all_outputs]

@@ -1,0 +1,113 @@
+# ----------------------------------------------------------------------------
+# model_runs.py    block and tank runs that set the model's parameters
+# ----------------------------------------------------------------------------
+import os
+
+import numpy as np
+
+from osc import measure, model, spice
+
+TARGET_FREQ = 1500e6
+OFFSET = 1e6
+FIT_BANK = 16
+# The search stops at the loop's trip, 185 to 190 mV with det_en high; the
+# tank rises 3 % when det_en falls, so the calibrated code is the lowest
+# whose amplitude with det_en low reaches 187.5 x 1.03 mV.
+TARGET_AMP = 0.1875 * 1.03
+# Scale k that places the one fit run, before k is fitted there. The fitted
+# k lies from 1.29 to 1.35 at the corners, and a code either way moves the
+# fitted frequency by under 1 MHz.
+PRIOR_SCALE = 1.3
+LOSS_FREQS = np.linspace(1.2e9, 1.9e9, 71)
+TANK_SPAN = 60e-9
+READ_FROM = 30e-9
+
+
+# ----------------------------------------------------------------------------
+# Block runs
+# ----------------------------------------------------------------------------
+
+def block_figures(folder, header, netlist):
+    deck = os.path.join("benches", "model_blocks.sp")
+    figures = spice.run(deck, "blocks", {"bank": FIT_BANK}, folder, header, netlist)
+    names = ["c_bank0"] + [f"c_bit{bit}" for bit in range(model.BITS)]
+    capacitances = spice.need(figures, names, deck)
+    inductance, = spice.need(figures, ["inductance"], deck)
+    r_diff = spice.need(figures, [f"r_diff_{index}" for index in range(len(LOSS_FREQS))], deck)
+    deck = os.path.join("benches", "model_dac.sp")
+    figures = spice.run(deck, "dac", {}, folder, header, netlist)
+    currents = spice.need(figures, [f"i_code_{code}" for code in range(model.CODES)], deck)
+    conductances = spice.need(figures, [f"g_code_{code}" for code in range(model.CODES)], deck)
+    return {
+        "c_bank0": capacitances[0],
+        "c_bits": capacitances[1:],
+        "inductance": inductance,
+        "r_diff_fit": r_diff,
+        "loss_freqs": list(LOSS_FREQS),
+        "currents": currents,
+        "v_slope": [model.slope_voltage(i, g) for i, g in zip(currents, conductances)],
+    }
+
+
+def tank_runs(folder, header, netlist, bank, codes):
+    """Frequency and differential amplitude of the loaded tank at each tail code."""
+    deck = os.path.join("benches", "model_tank.sp")
+    params = {"bank": bank, "codes": " ".join(str(code) for code in codes),
+              "span": f"{TANK_SPAN * 1e9:g}n"}
+    figures = spice.run(deck, f"tank_bank{bank}", params, folder, header, netlist)
+    if spice.need(figures, ["tank_runs"], deck)[0] != len(codes):
+        raise spice.SpiceError(f"{deck}: ran {figures['tank_runs']} of {len(codes)} codes")
+    results = []
+    for code in codes:
+        raw = os.path.join(folder, f"tank_code{code}")
+        data = measure.read_wrdata(raw)
+        time, tank = data["time"], data["tank"]
+        freq = measure.frequency(time, tank, READ_FROM, TANK_SPAN)
+        results.append((freq, measure.amplitude(time, tank, READ_FROM, TANK_SPAN, 1 / freq)))
+        os.replace(raw, os.path.join(folder, f"tank_bank{bank}_code{code}.txt"))
+    return results
+
+
+def tank_loss(blocks, freq):
+    """R_diff of the fit bank's tank at freq, from the AC run's grid."""
+    freqs = blocks["loss_freqs"]
+    if not freqs[0] <= freq <= freqs[-1]:
+        raise model.ModelError(f"{freq / 1e6:.1f} MHz lies outside the tank's loss run")
+    return float(np.interp(freq, freqs, blocks["r_diff_fit"]))
+
+
+# ----------------------------------------------------------------------------
+# Frequency part
+# ----------------------------------------------------------------------------
+
+def frequency_part(folder, header, netlist):
+    """Fits C_fixed and k from one tank run and picks the bank code."""
+    blocks = block_figures(folder, header, netlist)
+    r_side = tank_loss(blocks, TARGET_FREQ) / 2
+    prior = [model.amplitude(i, r_side, v, PRIOR_SCALE)
+             for i, v in zip(blocks["currents"], blocks["v_slope"])]
+    fit_code = model.calibrated_code(prior, TARGET_AMP)
+    (fit_freq, fit_amp), = tank_runs(folder, header, netlist, FIT_BANK, [fit_code])
+
+    c_fixed = model.fit_fixed_capacitance(fit_freq, blocks["inductance"], FIT_BANK,
+                                          blocks["c_bank0"], blocks["c_bits"])
+    freq_by_code = model.frequencies(blocks["inductance"], c_fixed, blocks["c_bank0"],
+                                     blocks["c_bits"])
+    bank = model.pick_bank_code(freq_by_code, TARGET_FREQ)
+    scale = model.fit_scale(fit_amp, blocks["currents"][fit_code],
+                            tank_loss(blocks, fit_freq) / 2, blocks["v_slope"][fit_code])
+    blocks.update({
+        "fit_code": fit_code, "fit_freq": fit_freq, "fit_amp": fit_amp,
+        "c_fixed": c_fixed, "freq_by_code": list(freq_by_code), "bank": bank,
+        "half_step": model.half_step(freq_by_code, bank), "scale": scale,
+    })
+    return blocks
+
+
+def noise_part(folder, header, netlist, fit, code):
+    deck = os.path.join("benches", "model_noise.sp")
+    freq = fit["freq_by_code"][fit["bank"]]
+    params = {"bank": fit["bank"], "code": code, "freq": freq,
+              "fbelow": freq - OFFSET, "fabove": freq + OFFSET}
+    figures = spice.run(deck, "noise", params, folder, header, netlist)
+    return spice.need(figures, ["noise_biased", "r_diff"], deck)

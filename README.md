@@ -28,32 +28,33 @@ extracted netlists.
 ## Results
 
 The table gives the specification's rows and the project's main rows at
-each corner. Every figure comes from the `.ci/run` on a clean clone of
-revision 02a57bb, with HOME empty (exit 0). The core, tail DAC and bank are
-simulated from their extracted layouts, and the detector, comparator,
-buffer and logic boundary from their schematics. The bank code is set by
-hand to 16 until the model picks it.
+each corner, on the extracted core, DAC and bank and the schematics of the
+detector, comparator, buffer and logic boundary. The frequency, amplitude,
+model and flow figures come from single `signoff sim` runs of the working
+tree of this landing (doc/datasheet.rst, sections 4 and 5); the mismatch
+and block figures from the `.ci/run` of revision 02a57bb. The bank code is
+the model's pick in each run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| frequency (MHz) | 1491 to 1509 | 1500.0 | 1468.7 | 1532.1 | met at tt only, pending |
-| startup (ns) | at most 200 | 16.4 | 18.7 | 16.0 | met |
-| amplitude (mV) | 160 to 240 | 208.7 | 196.2 | 206.9 | met |
+| frequency (MHz) | 1491 to 1509 | 1500.0 | 1501.2 | 1498.8 | met |
+| bank code (model) | | 16 | 10 | 23 | |
+| startup (ns) | at most 200 | 16.4 | 18.3 | 17.0 | met |
+| amplitude (mV) | 160 to 240 | 208.7 | 189.6 | 208.5 | met |
 | amplitude_mismatch (mV, 6 samples at tt) | 160 to 240 | 192.9 to 213.9, sigma 9.2 | | | met |
-| settle (cycles) | at most 40 | 16 | 16 | 16 | met |
-| power (uW) | at most 500 at tt | 312.9 | (244.9) | (389.4) | met |
-| lo_typical, lo (mV) | at least 150 | 200.8 | 195.3 | 195.9 | met |
-| calibrated tail code | | 9 | 5 | 13 | |
+| settle (cycles) | at most 40 | 16 | 18 | 19 | met |
+| power (uW) | at most 500 at tt | 312.9 | (239.4) | (396.6) | met |
+| lo_typical, lo (mV) | at least 150 | 200.8 | 187.0 | 200.2 | met |
+| phase_noise (dBc/Hz, estimate) | at most -102 | -110.0 | -111.5 | -108.7 | met |
+| phase_noise_stretch (estimate) | at most -107 | -110.0 | -111.5 | -108.7 | met, gates nothing |
+| model_agreement (%) | at most 10 | 1.06 | 1.73 | 0.66 | met |
+| model_frequency (error over half a step) | at most 1 | 0.09 | 0.53 | 0.50 | met |
 | loop_trip (mV) | 185 to 190 | 188.7 | 181.3 | 188.2 | missed at ss_cold, pending |
 | loop_trip_sigma (mV, 30 samples at tt) | at most 6.8 | 8.36 | | | missed, pending |
 | loop_trip_3sigma (mV) | 155.3 to 213.8 | 161.5 to 211.6 | | | met |
 | amplitude_step (%) | at most 9 | 8.82 | 8.97 | 8.64 | met |
-| bank_span (fF a side at code 31) | at least 700 | 785.5 | 853.2 | 717.8 | met |
-| bank_reach (error over half a step) | at most 1 | 0.83 | 1.00 (0.997) | 0.51 | met |
-| phase_noise (dBc/Hz) | at most -102 | | | | model not built, pending |
-| model_agreement (%) | at most 10 | | | | model not built, pending |
 | logic_bench, logic_reset | 0 failures, 0 unknown | 0, 0 | | | met |
-| flow rows | | | | | flow not built, pending |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0, at least 0 ns | 0, 0.390 ns, 0.137 ns | | | met |
 
 Power in parentheses is outside the row, which holds at tt only. The
 drawn blocks pass the kit's DRC and LVS in their own configurations
@@ -63,12 +64,14 @@ fault in them. The crossings of the ranges are recorded in
 doc/crossings.rst (make crossings at revision 4d421ce), and
 signoff/crossings.toml keeps the code-range and amplitude-step rows at
 eight crossings; code 0 is above the trip at the three cold crossings with
-fast passives and stays on the pending list. The transient's 20 ps step
-reads an ideal 1.5 GHz LC 4.4 MHz low (benches/lc_step.sp).
+fast passives and stays on the pending list. The crossings were not run
+again with the model. The transient's 20 ps step reads an ideal 1.5 GHz LC
+4.4 MHz low (benches/lc_step.sp); the model's fit run takes the same step.
 
-The `.ci/run` above took 1295 s (21.6 min) on 8 cores, within the 30 min
-aim. A `whole` run takes 420 s of CPU on one core when run alone, over
-the 6 min aim. Summed from the run folders' times in that CI run, where
+The `.ci/run` of revision 02a57bb took 1295 s (21.6 min) on 8 cores,
+within the 30 min aim. A `whole` run with its model part took 367 s of
+CPU at ss_cold after the last 100 ns cut of its timeline, against the
+6 min aim. Summed from the run folders' times in that CI run, where
 the configurations run side by side and share the cores, the runs took
 these minutes: the main configuration's nine `whole` runs 105.6, its 33
 trip runs 20.7, its other benches 21.5 and its three faults 1.5; the
@@ -93,6 +96,15 @@ CI, with the record written by doc/crossings.py into doc/crossings.rst:
 
     make crossings
 
+The model's curves against tank runs at the three corners (for
+doc/plots.py), the wake-up 10 C either side of the calibration at tt, and
+the model amplitudes that the logic bench's stand-in follows (typed into
+benches/logic_model.svh by benches/write_logic_model.py):
+
+    make sweep
+    make drift
+    make logic-model
+
 The tests (pytest on the measurement code and the kit-rule script, then
 `signoff run` on every configuration in signoff/, side by side):
 
@@ -105,7 +117,9 @@ The tests (pytest on the measurement code and the kit-rule script, then
 The project needs ngspice 45 with d_cosim and the Icarus Verilog shared
 library (ivlng), Icarus Verilog 13, KLayout 0.30 with the kit's PCells,
 Magic and Netgen (which signoff runs for extraction and LVS), Python 3
-with NumPy, pytest and the klayout module, the IHP SG13G2 kit under
+with NumPy, pytest and the klayout module, OpenROAD and Yosys with the
+stock OpenROAD flow scripts under `$FLOW_HOME` (flow/run_flow.py takes
+logic/osc_sar.sv to a routed block), the IHP SG13G2 kit under
 `$PDK_ROOT/ihp-sg13g2`, and `signoff`, the project's sign-off command.
 The last line of `signoff run` is its verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the
@@ -118,8 +132,9 @@ pending list.
 | ip/ | one subcircuit a file: the six leaf blocks, the inductor model, the logic boundary and the top level; write_dac.py and write_bank.py type out the DAC and bank unit arrays |
 | layout/ | one klayout.db script for each drawn block, and the project's own kit-rule script (LU.b and wide-line spacing) |
 | logic/ | the search in synthesisable SystemVerilog and its co-simulation wrapper |
-| benches/ | ngspice decks, one per block, the trip, range, step and tuning benches and the whole circuit, the whole run's post script, and lc_step.sp, the time-step error on an ideal LC (run by hand) |
-| osc/ | measurement code (zero crossings, envelopes, start-up, settle cycles, power) |
-| tests/cases/ | tests of the measurement code and the kit-rule script, and the planted faults |
+| benches/ | ngspice decks, one per block, the trip, range, step and tuning benches, the whole circuit with its command (whole.py), the model's decks and its command benches (model.py, sweep.py, drift.py), the logic bench and its generated model table, and lc_step.sp, the time-step error on an ideal LC (run by hand) |
+| osc/ | measurement code (zero crossings, envelopes, start-up, settle cycles, power), the model's equations (model.py), its block runs (model_runs.py) and the deck runner (spice.py) |
+| flow/ | the stock OpenROAD flow of the search logic: its settings, constraints and driver script |
+| tests/cases/ | tests of the measurement code, the model and the kit-rule script, and the planted faults |
 | signoff/ | the configurations, the shared benches, the locked limits and the pending list |
 | doc/ | datasheet, design review, design failures, crossings and plots |

@@ -69,24 +69,23 @@ tt, and the mismatch of section 6 comes on top of it.
 
 The table gives the figures of the bench ``whole`` at each corner, at the
 bank code that the model's frequency part picks in the same run, on the
-extracted core, DAC and bank (transistors). They come from single
-``signoff sim`` runs of the working tree that became this landing: tt and
-ff_hot before the timeline was cut by 100 ns, ss_cold after it. The
-amplitude, LO and power are read 220 to 320 ns after the wake-up, when the
-wake-up's overshoot of about 18 % has decayed.
+extracted core, DAC and bank (transistors), from the ``.ci/run`` on a
+clean clone of revision 3ca40f9 with HOME empty. The amplitude, LO and
+power are read 220 to 320 ns after the wake-up, when the wake-up's
+overshoot of about 18 % has decayed.
 
 =============================  ==============  ========  ========  ========
 Figure                         Limit           tt        ss_cold   ff_hot
 =============================  ==============  ========  ========  ========
 Bank code (model)                              16        10        23
 Frequency, model (MHz)                         1500.2    1501.6    1498.8
-Frequency (MHz)                1491 to 1509    1500.0    1501.2    1498.8
-Differential amplitude (mV)    160 to 240      208.7     189.6     208.5
-Start-up from 1 mV (ns)        at most 200     16.4      18.3      17.0
-Settle (reference cycles)      at most 40      16        18        19
-Tail code                                      9         4         14
-Power after calibration (uW)   at most 500     312.9     (239.4)   (396.6)
-LO differential peak (mV)      at least 150    200.8     187.0     200.2
+Frequency (MHz)                1491 to 1509    1499.1    1501.2    1498.8
+Differential amplitude (mV)    160 to 240      193.7     189.6     208.4
+Start-up from 1 mV (ns)        at most 200     17.7      18.3      16.4
+Settle (reference cycles)      at most 40      18        18        18
+Tail code                                      8         4         14
+Power after calibration (uW)   at most 500     306.5     (239.4)   (396.6)
+LO differential peak (mV)      at least 150    191.6     187.0     200.1
 =============================  ==============  ========  ========  ========
 
 Power in parentheses lies outside its row, which holds at tt. The
@@ -118,7 +117,9 @@ The calibrated code is the lowest whose amplitude reaches 187.5 mV x 1.03,
 the loop's trip raised by the unloading when det_en falls. The amplitude
 is judged against the transistors 2 and 4 codes either side of the fit
 code. The table gives the bench's figures at each corner, from single
-``signoff sim`` runs of the working tree that became this landing.
+``signoff sim`` runs of the working tree that became revision 3ca40f9; its
+CI run gave the same bank codes, frequencies and phase noise, and
+amplitude errors of 1.07, 1.83 and 0.67 %.
 
 =================================  ========  ========  ========
 Figure                             tt        ss_cold   ff_hot
@@ -152,9 +153,10 @@ is outside the codes judged there.
 The calibrated amplitude's spread is judged twice at tt, from the same CI
 run. The trip bench (tail DAC for nbias, detector and comparator on a
 driven tank) gives a trip sigma of 8.36 mV over 30 fixed-seed samples, and
-a mean plus and minus 3 sigma of 161.5 to 211.6 mV. Six samples of
-``whole`` give 192.9 to 213.9 mV with a sample sigma of 9.16 mV; they
-settle on codes 8 and 9, one step of about 8.8 % apart. Both exceed their
+a mean plus and minus 3 sigma of 161.5 to 211.6 mV (the same in the CI
+run of revision 3ca40f9). Six samples of ``whole`` there give 193.0 to
+211.0 mV with a sample sigma of 8.29 mV; they settle on codes 8 and 9,
+one step of about 8.8 % apart. Both exceed their
 aims (6.8 mV of trip, 7 mV of amplitude) and stay open. A fit of the trip's
 samples gives 6.3 mV of its sigma from the comparator's offset, 3.1 mV
 from the threshold and 4.6 mV from the followers, replica and sinks, each

@@ -29,25 +29,23 @@ extracted netlists.
 
 The table gives the specification's rows and the project's main rows at
 each corner, on the extracted core, DAC and bank and the schematics of the
-detector, comparator, buffer and logic boundary. The frequency, amplitude,
-model and flow figures come from single `signoff sim` runs of the working
-tree of this landing (doc/datasheet.rst, sections 4 and 5); the mismatch
-and block figures from the `.ci/run` of revision 02a57bb. The bank code is
-the model's pick in each run.
+detector, comparator, buffer and logic boundary, from the `.ci/run` on a
+clean clone of revision 3ca40f9 with HOME empty (exit 0, 1321 s). The
+bank code is the model's pick in each run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| frequency (MHz) | 1491 to 1509 | 1500.0 | 1501.2 | 1498.8 | met |
+| frequency (MHz) | 1491 to 1509 | 1499.1 | 1501.2 | 1498.8 | met |
 | bank code (model) | | 16 | 10 | 23 | |
-| startup (ns) | at most 200 | 16.4 | 18.3 | 17.0 | met |
-| amplitude (mV) | 160 to 240 | 208.7 | 189.6 | 208.5 | met |
-| amplitude_mismatch (mV, 6 samples at tt) | 160 to 240 | 192.9 to 213.9, sigma 9.2 | | | met |
-| settle (cycles) | at most 40 | 16 | 18 | 19 | met |
-| power (uW) | at most 500 at tt | 312.9 | (239.4) | (396.6) | met |
-| lo_typical, lo (mV) | at least 150 | 200.8 | 187.0 | 200.2 | met |
+| startup (ns) | at most 200 | 17.7 | 18.3 | 16.4 | met |
+| amplitude (mV) | 160 to 240 | 193.7 | 189.6 | 208.4 | met |
+| amplitude_mismatch (mV, 6 samples at tt) | 160 to 240 | 193.0 to 211.0, sigma 8.3 | | | met |
+| settle (cycles) | at most 40 | 18 | 18 | 18 | met |
+| power (uW) | at most 500 at tt | 306.5 | (239.4) | (396.6) | met |
+| lo_typical, lo (mV) | at least 150 | 191.6 | 187.0 | 200.1 | met |
 | phase_noise (dBc/Hz, estimate) | at most -102 | -110.0 | -111.5 | -108.7 | met |
 | phase_noise_stretch (estimate) | at most -107 | -110.0 | -111.5 | -108.7 | met, gates nothing |
-| model_agreement (%) | at most 10 | 1.06 | 1.73 | 0.66 | met |
+| model_agreement (%) | at most 10 | 1.07 | 1.83 | 0.67 | met |
 | model_frequency (error over half a step) | at most 1 | 0.09 | 0.53 | 0.50 | met |
 | loop_trip (mV) | 185 to 190 | 188.7 | 181.3 | 188.2 | missed at ss_cold, pending |
 | loop_trip_sigma (mV, 30 samples at tt) | at most 6.8 | 8.36 | | | missed, pending |
@@ -68,8 +66,9 @@ fast passives and stays on the pending list. The crossings were not run
 again with the model. The transient's 20 ps step reads an ideal 1.5 GHz LC
 4.4 MHz low (benches/lc_step.sp); the model's fit run takes the same step.
 
-The `.ci/run` of revision 02a57bb took 1295 s (21.6 min) on 8 cores,
-within the 30 min aim. A `whole` run with its model part took 367 s of
+The `.ci/run` of revision 3ca40f9 took 1321 s (22.0 min) on 8 cores,
+within the 30 min aim, with one other sign-off run beside it at low
+priority. A `whole` run with its model part took 367 s of
 CPU at ss_cold after the last 100 ns cut of its timeline, against the
 6 min aim. Summed from the run folders' times in that CI run, where
 the configurations run side by side and share the cores, the runs took

@@ -36,9 +36,12 @@ export KLAYOUT_PATH
 
 layout: $(DRAWN:%=$(BUILD)/gds/%.gds)
 
+# The kit's PCell library writes its preprocessed code under TMPDIR by a
+# fixed name, so each block gets a temporary folder of its own, to avoid a
+# race between builds that run side by side (planted faults).
 $(BUILD)/gds/%.gds: layout/%.py
-	mkdir -p $(dir $@)
-	klayout -zz -rd output=$@ -r $<
+	mkdir -p $(dir $@) $(BUILD)/tmp/$*
+	TMPDIR=$(abspath $(BUILD))/tmp/$* klayout -zz -rd output=$@ -r $<
 
 # ----------------------------------------------------------------------------
 # Runs while designing

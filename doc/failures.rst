@@ -263,3 +263,15 @@ Under the planted fault bank_unit_small the tank at bank 16 runs at
 model bench stopped with an error instead of printing a figure, which is
 no catch. The grid now spans 1.2 to 1.9 GHz, and the fault gives
 freq_reach of 120 at tt and 151 at ff_hot.
+
+25. Planted layout fault lost to a PCell race
+---------------------------------------------
+
+The release run at revision 3ca40f9 stopped the fault core_no_substrate_ties
+with its build failed: the kit's PCell library preprocesses its via code
+into a file of fixed name under the temporary folder, and the core and
+bank GDS builds of two planted faults, run side by side, removed each
+other's file. The CI run of the same revision passed all four faults by
+chance of timing. Each GDS build now sets TMPDIR to a folder of its own
+under build/tmp. Three rounds of the three builds side by side then ran
+without error; no sign-off run was made after the fix.

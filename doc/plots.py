@@ -56,14 +56,18 @@ CORNERS = ["tt", "ss_cold", "ff_hot"]
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 
 
+def model_against_transistors(axis, records, model_key, codes_key, values_key, scale):
+    """Model curve over every code and transistor points, one colour a corner."""
+    for corner, record in records.items():
+        curve = np.array(record[model_key]) * scale
+        axis.plot(np.arange(len(curve)), curve, color=COLOURS[corner], label=f"{corner}, model")
+        axis.plot(record[codes_key], np.array(record[values_key]) * scale, "o",
+                  color=COLOURS[corner], markersize=4, label=f"{corner}, transistors")
+
+
 def frequency_by_bank(records, target):
     figure, axis = plt.subplots(figsize=(6.4, 3.4))
-    for corner, record in records.items():
-        codes = np.arange(len(record["freq_by_code"]))
-        axis.plot(codes, np.array(record["freq_by_code"]) / 1e6, color=COLOURS[corner],
-                  label=f"{corner}, model")
-        axis.plot(record["bank_codes"], np.array(record["bank_freq"]) / 1e6, "o",
-                  color=COLOURS[corner], markersize=4, label=f"{corner}, transistors")
+    model_against_transistors(axis, records, "freq_by_code", "bank_codes", "bank_freq", 1e-6)
     axis.axhspan(1491, 1509, color="tab:gray", alpha=0.2)
     axis.set_xlabel("bank code")
     axis.set_ylabel("frequency (MHz)")
@@ -75,12 +79,7 @@ def frequency_by_bank(records, target):
 
 def amplitude_by_tail(records, target):
     figure, axis = plt.subplots(figsize=(6.4, 3.4))
-    for corner, record in records.items():
-        codes = np.arange(len(record["amp_by_code"]))
-        axis.plot(codes, np.array(record["amp_by_code"]) * 1e3, color=COLOURS[corner],
-                  label=f"{corner}, model")
-        axis.plot(record["tail_codes"], np.array(record["tail_amp"]) * 1e3, "o",
-                  color=COLOURS[corner], markersize=4, label=f"{corner}, transistors")
+    model_against_transistors(axis, records, "amp_by_code", "tail_codes", "tail_amp", 1e3)
     axis.axhline(next(iter(records.values()))["target_amp"] * 1e3, color="tab:gray",
                  linestyle="--", linewidth=0.8)
     axis.set_xlabel("tail code")

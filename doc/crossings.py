@@ -30,9 +30,9 @@ FIGURES = [
     ("range", "above_code29", "Above target at code 29"),
     ("step", "settled_code", "Step bench: settled code"),
     ("step", "amp_step_pct", "Step bench: amplitude step (%)"),
-    ("tuning", "bank_code", "Bank code nearest 1500 MHz"),
-    ("tuning", "freq_mhz", "Its frequency (MHz)"),
-    ("tuning", "error_over_half_step", "Error over half a step"),
+    ("tuning", "bank_code", "Tuning bench, tail code 14: bank code"),
+    ("tuning", "freq_mhz", "Tuning bench: frequency (MHz)"),
+    ("tuning", "error_over_half_step", "Tuning bench: error over half a step"),
     ("model", "bank_code", "Model: bank code"),
     ("model", "freq_pred_mhz", "Model: frequency (MHz)"),
     ("model", "freq_reach", "Model: error over half a step"),
@@ -122,7 +122,10 @@ def main(folder, run_name):
         "----------",
         "",
         "The figures of each crossing are given below. A dash marks a figure that",
-        "its run did not print.",
+        "its run did not print. The tuning bench holds the tail at code 14; the",
+        "model fits its tank at the tail code that it predicts, so the two part",
+        "where the search ends far from code 14, at -20 C and at 85 C with",
+        "wcs passives.",
         "",
         rule,
         "Figure".ljust(width) + "  " + "  ".join(name[:column].ljust(column) for name in CROSSINGS),
@@ -133,14 +136,15 @@ def main(folder, run_name):
         for crossing in CROSSINGS:
             value = tables[crossing].get((bench, name), "-")
             try:
-                value = f"{float(value):.4g}"
+                value = f"{float(value):.5g}"
             except ValueError:
                 pass
             cells.append(value.ljust(column))
         lines.append(label.ljust(width) + "  " + "  ".join(cells))
     lines += [rule, "", "3. Failures", "-----------", ""]
     if failures:
-        lines.append("The runs reported the failures below.")
+        lines.append("The runs reported the failures below. A missed row makes its")
+        lines.append("bench's run fail, so the failed run follows the row it missed.")
         lines.append("")
         lines += [f"- {line}" for line in failures]
     else:

@@ -4,8 +4,9 @@ Crossings
 Every block bench and ``whole`` ran once at each crossing of the
 specification's ranges below, on the extracted core, DAC and bank and
 the schematics of the other blocks. The figures are from
-the run of make crossings at revision 4d421ce, and this page is written from its logs by
-doc/crossings.py. The bank code of ``whole`` is 16 at every crossing.
+the run of make crossings at revision 896c5a9, and this page is written from its logs by
+doc/crossings.py. ``whole`` runs at the bank code that the model's
+frequency part picks in the same run.
 
 1. Crossings
 ------------
@@ -29,46 +30,58 @@ tt_core_low       tt       27      0.72, 1.32 typical   typical
 ----------
 
 The figures of each crossing are given below. A dash marks a figure that
-its run did not print.
+its run did not print. The tuning bench holds the tail at code 14; the
+model fits its tank at the tail code that it predicts, so the two part
+where the search ends far from code 14, at -20 C and at 85 C with
+wcs passives.
 
-====================================  ============  ============  ============  ============  ============  ============  ============  ============
-Figure                                ss_cold_bcs   tt_cold_bcs   ff_cold_bcs   ff_hot_low    ff_hot_wcs    ss_hot_wcs    tt_core_high  tt_core_low 
-====================================  ============  ============  ============  ============  ============  ============  ============  ============
-Start-up margin at 185 uA             2.552         2.483         2.525         1.378         1.415         1.431         1.91          1.863       
-DAC current, code 0 (uA)              114.1         121           127.2         91.71         73.58         66.2          92.72         89.36       
-DAC current, code 31 (uA)             407.9         435.1         458.7         330           265.3         237.7         334.3         321.2       
-Largest DAC step (%)                  8.428         8.457         8.475         8.452         8.471         8.44          8.434         8.458       
-Largest bank step (fF)                7.246         7.237         7.23          7.23          9.187         9.2           8.21          8.21        
-Bank Q, lowest                        136.8         96.74         76.64         126.7         98.94         99.75         94.8          131.7       
-Buffer gain                           0.8461        0.8669        0.9044        0.9483        1.086         1.025         0.9866        0.9809      
-Buffer current rise (%)               2.214         0.896         0.7427        0.6803        0.5406        1.877         0.6595        0.9397      
-Detector trip, sine bench (mV)        175.4         180.3         182.9         181           183.4         177.5         172.4         183.4       
-Comparator +1 mV right                1             1             1             1             1             1             1             1           
-Comparator -1 mV right                1             1             1             1             1             1             1             1           
-Comparator delay (ps)                 3620          1017          654.2         1140          749.2         2048          1610          816.9       
-Loop trip (mV)                        180.2         186.8         185.1         188.3         193           188.5         172.5         190.2       
-Amplitude at code 0 (mV)              192.2         197.1         205.2         0.002058      0.002206      0.0009599     0.1643        0.06386     
-Above target at code 0                1             1             1             0             0             0             0             0           
-Above target at code 29               1             1             1             1             1             1             1             1           
-Step bench: settled code              0             0             0             14            23            24            8             8           
-Step bench: amplitude step (%)        11.35         11.7          11.67         7.432         5.517         4.793         8.682         9.069       
-Bank code nearest 1500 MHz            24            24            23            20            6             7             15            14          
-Its frequency (MHz)                   1502          1498          1499          1499          1498          1497          1498          1502        
-Error over half a step                0.612         0.6515        0.5478        0.5875        0.6439        0.879         0.9905        0.7133      
-Whole: frequency at bank 16 (MHz)     1540          1537          1535          1530          1461          1466          1500          1500        
-Whole: amplitude before disable (mV)  200.7         206.3         214.4         205.3         205.3         189.5         192.1         205.3       
-Whole: amplitude (mV)                 203.8         209.7         218           205.8         206.3         190.4         192.3         205.5       
-Whole: tail code                      0             0             0             14            24            24            8             9           
-Whole: start-up (ns)                  17.87         17.91         16.63         16.68         17.47         18.78         17.69         17.02       
-Whole: settle (cycles)                19            19            19            19            19            19            19            16          
-Whole: power (uW)                     281.9         339.8         394.1         310.7         361.1         264.1         304.7         312.1       
-Whole: LO (mV)                        206.2         220.4         235.2         188.1         182.6         161.1         191.5         197.9       
-====================================  ============  ============  ============  ============  ============  ============  ============  ============
+=====================================  ============  ============  ============  ============  ============  ============  ============  ============
+Figure                                 ss_cold_bcs   tt_cold_bcs   ff_cold_bcs   ff_hot_low    ff_hot_wcs    ss_hot_wcs    tt_core_high  tt_core_low 
+=====================================  ============  ============  ============  ============  ============  ============  ============  ============
+Start-up margin at 185 uA              2.552         2.4826        2.5253        1.3782        1.415         1.431         1.9101        1.8634      
+DAC current, code 0 (uA)               114.08        120.96        127.21        91.708        73.578        66.199        92.717        89.364      
+DAC current, code 31 (uA)              407.91        435.12        458.67        329.99        265.32        237.73        334.26        321.16      
+Largest DAC step (%)                   8.4276        8.4566        8.4747        8.4518        8.4706        8.4404        8.4344        8.4582      
+Largest bank step (fF)                 7.2463        7.2365        7.2303        7.2302        9.1867        9.2005        8.2096        8.2102      
+Bank Q, lowest                         136.83        96.737        76.636        126.73        98.939        99.746        94.797        131.74      
+Buffer gain                            0.84611       0.8669        0.90443       0.94825       1.0864        1.0246        0.9866        0.98092     
+Buffer current rise (%)                2.2138        0.89603       0.7427        0.68033       0.54056       1.8771        0.65955       0.93975     
+Detector trip, sine bench (mV)         175.4         180.34        182.92        180.96        183.43        177.53        172.4         183.4       
+Comparator +1 mV right                 1             1             1             1             1             1             1             1           
+Comparator -1 mV right                 1             1             1             1             1             1             1             1           
+Comparator delay (ps)                  3620.5        1016.6        654.2         1140.4        749.2         2048.2        1609.5        816.9       
+Loop trip (mV)                         180.17        186.8         185.09        188.3         193           188.51        172.51        190.15      
+Amplitude at code 0 (mV)               192.17        197.05        205.22        0.002058      0.0022057     0.00095987    0.16433       0.063863    
+Above target at code 0                 1             1             1             0             0             0             0             0           
+Above target at code 29                1             1             1             1             1             1             1             1           
+Step bench: settled code               0             0             0             14            23            24            8             8           
+Step bench: amplitude step (%)         11.354        11.698        11.671        7.4318        5.5171        4.793         8.6823        9.069       
+Tuning bench, tail code 14: bank code  24            24            23            20            6             7             15            14          
+Tuning bench: frequency (MHz)          1501.5        1498.4        1498.8        1498.6        1498.1        1497.4        1497.5        1501.8      
+Tuning bench: error over half a step   0.61204       0.65155       0.54778       0.58748       0.64385       0.87898       0.99052       0.71332     
+Model: bank code                       25            24            23            22            9             10            16            16          
+Model: frequency (MHz)                 1499.3        1500          1501.4        1501.8        1497.5        1497.5        1499.8        1499.8      
+Model: error over half a step          0.303         0.007         0.575         0.746         0.832         0.821         0.084         0.06        
+Model: calibrated code                 0             0             0             14            21            23            9             9           
+Model: amplitude error (%)             1.66          1.62          1.95          0.71          0.81          0.7           0.64          1.1         
+Model: phase noise, estimate (dBc/Hz)  -111.25       -111.63       -112.01       -108.62       -108.45       -108.55       -110.32       -110.42     
+Whole: bank code, model's              25            24            23            22            9             10            16            16          
+Whole: model's frequency (MHz)         1499.3        1500          1501.4        1501.8        1497.5        1497.5        1499.8        1499.8      
+Whole: frequency (MHz)                 1497.4        1499.5        1501.3        1500.7        1499.4        1498.6        1499.6        1499.6      
+Whole: amplitude before disable (mV)   184.69        192.82        203.76        193.26        200.28        193.71        192.02        205.12      
+Whole: amplitude (mV)                  190.79        199.67        210.82        194           201.52        194.73        192.39        205.6       
+Whole: tail code                       0             0             0             14            22            23            8             9           
+Whole: start-up (ns)                   19.06         19.03         17.67         18.34         16.36         17.03         17.69         17.02       
+Whole: settle (cycles)                 18            18            18            18            18            15            18            15          
+Whole: power (uW)                      281.07        339.58        393.95        310.45        350.22        260.21        304.73        312.06      
+Whole: LO (mV)                         200.58        216.6         233.31        183.31        175.06        159.32        191.58        197.91      
+=====================================  ============  ============  ============  ============  ============  ============  ============  ============
 
 3. Failures
 -----------
 
-The runs reported the failures below.
+The runs reported the failures below. A missed row makes its
+bench's run fail, so the failed run follows the row it missed.
 
 - ss_cold_bcs: row code0_below_trip, missed on the schematic: 1 (at most 0) at ss_cold_bcs
 - range ss_cold_bcs: run failed

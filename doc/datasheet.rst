@@ -166,18 +166,25 @@ an offset divided by the detector's gain of 0.27.
 ------------
 
 Every bench ran once at eight crossings of the specification's ranges, on
-the extracted blocks (doc/crossings.rst, run of ``make crossings`` at
-revision 4d421ce, with bank code 16 set by hand, before the model; it was
-not run again with the model). The calibrated amplitude lay from 190.4 to 218.0 mV, the
-start-up from 16.6 to 18.8 ns and the power from 264 to 394 uW, and the
-bank reached 1500 MHz within half a step at each, at codes 6 to 24. At
+the extracted core, DAC and bank (doc/crossings.rst, run of ``make
+crossings`` at revision 896c5a9), with ``whole`` at the bank code that the
+model picked in the same run. The frequency lay from 1497.4 to 1501.3 MHz
+at the model's codes 9 to 25, inside the row's 1491 to 1509 MHz at every
+crossing; the model's frequency differed from the transistors' by 0.1 to
+1.9 MHz (at most 0.13 %, ss_cold_bcs and ff_hot_wcs), and its amplitude
+error at codes it did not fit was 0.64 to 1.95 %. The calibrated amplitude
+lay from 190.8 to 210.8 mV, the start-up from 16.4 to 19.1 ns, the power
+from 260 to 394 uW, and the phase-noise estimate from -108.5 to
+-112.0 dBc/Hz. The frequency moves with the tail current: the tuning
+bench, at tail code 14, picks a bank code three lower than the model at
+85 C with wcs passives, where the search ends at codes 22 and 23. At
 -20 C with fast rsil and cap_cmim the base current alone gives 192 to
 205 mV, above the trip, so the search ends at code 0 there, with the
 amplitude still inside 175 to 225 mV. The amplitude step at the code that
 the search settles on was at most 11.7 % (from code 0 to 1, cold with fast
 passives). With vdd at 0.88 V and vddh at 1.08 V the threshold source has
 0.13 V across it, and the loop's trip falls to about 172 mV, which gives a
-calibrated 192.3 mV.
+calibrated 192.4 mV.
 
 8. Block figures
 ----------------

@@ -242,8 +242,8 @@ below.
        ``whole`` runs the model's frequency part first, from its own
        block runs at the same corner and sample, and only the corners'
        frequency is judged.
-     - doc/crossings.rst (run at revision 4d421ce, before the model;
-       not run again with it, listed in signoff/pending);
+     - doc/crossings.rst (run of ``make crossings`` at revision 896c5a9,
+       ``whole`` at the model's bank code at each crossing);
        signoff/crossings.toml; row frequency.
    * - P4
      - Single-MIM bits fail LVS against unit arrays.

@@ -59,11 +59,12 @@ drawn blocks pass the kit's DRC and LVS in their own configurations
 (signoff/osc_core.toml, osc_tail_dac.toml and osc_cap_bank.toml, SIGNOFF
 PASS), and the project's kit-rule script finds no LU.b or wide-line spacing
 fault in them. The crossings of the ranges are recorded in
-doc/crossings.rst (make crossings at revision 4d421ce), and
+doc/crossings.rst (make crossings at revision 896c5a9), and
 signoff/crossings.toml keeps the code-range and amplitude-step rows at
 eight crossings; code 0 is above the trip at the three cold crossings with
-fast passives and stays on the pending list. The crossings were not run
-again with the model. The transient's 20 ps step reads an ideal 1.5 GHz LC
+fast passives and stays on the pending list. At the crossings ``whole``
+ran at the model's bank code, from 1497.4 to 1501.3 MHz, with the model's
+frequency within 1.9 MHz of the transistors'. The transient's 20 ps step reads an ideal 1.5 GHz LC
 4.4 MHz low (benches/lc_step.sp); the model's fit run takes the same step.
 
 The `.ci/run` of revision 3ca40f9 took 1321 s (22.0 min) on 8 cores,

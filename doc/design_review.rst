@@ -198,9 +198,11 @@ with its fix and the run that now covers it.
      - eats CI time
      - Shorter run after calibration, configurations side by side, single
        finger bank devices, noise samples of 1 ns and trials of three
-       cycles (design failures 14 and 19). ``whole`` took 420 s of CPU at
-       tt, still above the 6 min aim; the CI run of revision 02a57bb took
-       1295 s on 8 cores.
+       cycles (design failures 14 and 19), a shorter off time (design
+       failure 22) and en raised 100 ns earlier. ``whole`` took 396 s of CPU at ss_cold with
+       its model part (signoff sim at revision ebe3949), inside the
+       plan's 7 min, but its deck alone about 375 s, still above the 6 min
+       aim; the CI run of revision 3ca40f9 took 1321 s on 8 cores.
      - CI time of each landing; open as whole_time.
 
 3. Review of the plan for the drawn blocks and the model

@@ -31,7 +31,9 @@ The table gives the specification's rows and the project's main rows at
 each corner, on the extracted core, DAC and bank and the schematics of the
 detector, comparator, buffer and logic boundary, from the `.ci/run` on a
 clean clone of revision 3ca40f9 with HOME empty (exit 0, 1321 s). The
-bank code is the model's pick in each run.
+`.ci/run` of revision d7a7328, on a clean clone with HOME empty, gave the
+same figures in this table (exit 0, 1204 s). The bank code is the model's
+pick in each run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -69,9 +71,10 @@ frequency within 1.9 MHz of the transistors'. The transient's 20 ps step reads a
 
 The `.ci/run` of revision 3ca40f9 took 1321 s (22.0 min) on 8 cores,
 within the 30 min aim, with one other sign-off run beside it at low
-priority. A `whole` run with its model part took 367 s of
-CPU at ss_cold after the last 100 ns cut of its timeline, against the
-6 min aim. Summed from the run folders' times in that CI run, where
+priority; that of revision d7a7328 took 1204 s (20.1 min) with nothing
+beside it. A `whole` run with its model part took 396 s of user CPU at
+ss_cold (signoff sim at revision ebe3949), inside the plan's 7 min; its
+deck alone took about 375 s, over the 6 min aim (listed as whole_time). Summed from the run folders' times in that CI run, where
 the configurations run side by side and share the cores, the runs took
 these minutes: the main configuration's nine `whole` runs 105.6, its 33
 trip runs 20.7, its other benches 21.5 and its three faults 1.5; the

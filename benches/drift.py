@@ -70,7 +70,7 @@ def main():
         r_side = tank_loss(blocks, fit["freq_by_code"][bank]) / 2
         current, v_slope = blocks["currents"][code], blocks["v_slope"][code]
         predicted = model.amplitude(current, r_side, v_slope, fit["scale"])
-        margin = current * r_side / (2 * v_slope)
+        margin = model.loop_gain(current, r_side, v_slope)
         final, startup = wake_up(sub, shifted_header, netlist, bank, code)
         shutil.copy(os.path.join(sub, "drift_tank.txt"), os.path.join(folder, f"drift_{name}.txt"))
         print(f"{name}_temp_c = {shifted:g}")

@@ -117,6 +117,12 @@ def efficiency(amplitude, v_slope, scale=1.0):
     return scale * math.pi / 4 * switching_fundamental(amplitude / (2 * scale * v_slope))
 
 
+def loop_gain(current, r_p, v_slope):
+    """Small-signal loop gain I R_p / 2 V_s; the core starts above 1."""
+    _positive(current=current, r_p=r_p, v_slope=v_slope)
+    return current * r_p / (2 * v_slope)
+
+
 def amplitude(current, r_p, v_slope, scale):
     """A solving A = (4 / pi) eta(A) I R_p; 0 below start-up.
 
@@ -124,7 +130,7 @@ def amplitude(current, r_p, v_slope, scale):
     root lies above start-up and none below.
     """
     _positive(current=current, r_p=r_p, v_slope=v_slope, scale=scale)
-    if current * r_p / (2 * v_slope) <= 1.0:
+    if loop_gain(current, r_p, v_slope) <= 1.0:
         return 0.0
     low, high = 1e-9, scale * current * r_p * 4 / math.pi
     for _ in range(80):

@@ -80,6 +80,11 @@ def test_amplitude_tends_to_current_switching():
     assert value == pytest.approx(4 / math.pi * 1.3 * 200e-6 * 1000.0, rel=2e-3)
 
 
+def test_loop_gain_known_answer():
+    # I R_p / 2 V_s = 90 uA x 1 kOhm / 100 mV
+    assert model.loop_gain(90e-6, 1000.0, 0.05) == pytest.approx(0.9)
+
+
 def test_amplitude_is_zero_below_start_up():
     # I R_p / 2 V_s = 0.9
     assert model.amplitude(90e-6, 1000.0, 0.05, 1.3) == 0.0

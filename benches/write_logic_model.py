@@ -18,6 +18,13 @@ RUNS = "build/signoff/m_{corner}/spec/model/{corner}/model.json"
 OUTPUT = "benches/logic_model.svh"
 
 
+def case_function(signature, selector, entries, default):
+    """Lines of a SystemVerilog function that returns one value per case."""
+    lines = [f"function automatic {signature};", f"    case ({selector})"]
+    lines += [f"        {key}: return {value};" for key, value in entries]
+    return lines + [f"        default: return {default};", "    endcase", "endfunction", ""]
+
+
 def main():
     try:
         revision = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
@@ -45,25 +52,19 @@ def main():
         f"localparam int MODEL_CORNERS = {len(tables)};",
         f"localparam int TRIP_UV       = {round(TARGET_AMP * 1e6)};",
         "",
-        "function automatic string model_corner_name(input int corner);",
-        "    case (corner)",
     ]
-    for index, (corner, _, _) in enumerate(tables):
-        lines.append(f'        {index}: return "{corner}";')
-    lines += ['        default: return "none";', "    endcase", "endfunction", "",
-              "// calibrated code that the model predicts",
-              "function automatic int model_calibrated_code(input int corner);",
-              "    case (corner)"]
-    for index, (_, code, _) in enumerate(tables):
-        lines.append(f"        {index}: return {code};")
-    lines += ["        default: return -1;", "    endcase", "endfunction", "",
-              "// differential peak amplitude, det_en low (uV)",
-              "function automatic int model_amplitude_uv(input int corner, input int code);",
-              "    case (corner * 32 + code)"]
-    for index, (_, _, amplitudes) in enumerate(tables):
-        for code, value in enumerate(amplitudes):
-            lines.append(f"        {index * 32 + code:3d}: return {round(value * 1e6)};")
-    lines += ["        default: return -1;", "    endcase", "endfunction", ""]
+    lines += case_function("string model_corner_name(input int corner)", "corner",
+                           [(index, f'"{corner}"') for index, (corner, _, _) in enumerate(tables)],
+                           '"none"')
+    lines += ["// calibrated code that the model predicts"]
+    lines += case_function("int model_calibrated_code(input int corner)", "corner",
+                           [(index, code) for index, (_, code, _) in enumerate(tables)], -1)
+    lines += ["// differential peak amplitude, det_en low (uV)"]
+    lines += case_function("int model_amplitude_uv(input int corner, input int code)",
+                           "corner * 32 + code",
+                           [(f"{index * 32 + code:3d}", round(value * 1e6))
+                            for index, (_, _, amplitudes) in enumerate(tables)
+                            for code, value in enumerate(amplitudes)], -1)
     with open(OUTPUT, "w") as handle:
         handle.write("\n".join(lines))
 

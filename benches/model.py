@@ -8,7 +8,7 @@ import sys
 sys.path.insert(0, os.getcwd())
 from osc import measure, model, spice  # noqa: E402
 from osc.model_runs import (OFFSET, TARGET_AMP, TARGET_FREQ, frequency_part,  # noqa: E402
-                             noise_part, tank_runs)
+                             loss_part, noise_part, tank_runs)
 
 # The model is judged 2 and 4 codes either side of its fit code, about 15
 # and 30 % of amplitude away, where the search's last trials fall.
@@ -27,13 +27,12 @@ def main():
     freq = fit["freq_by_code"][bank]
 
     # tank loss at the picked code, then the amplitude per tail code
-    noise, r_diff = noise_part(folder, header, netlist, fit, fit["fit_code"])
+    r_diff = loss_part(folder, header, netlist, fit)
     r_side = r_diff / 2
     amp_by_code = [model.amplitude(i, r_side, v, fit["scale"])
                    for i, v in zip(fit["currents"], fit["v_slope"])]
     code = model.calibrated_code(amp_by_code, TARGET_AMP)
-    if code != fit["fit_code"]:
-        noise, r_diff = noise_part(folder, header, netlist, fit, code)
+    noise = noise_part(folder, header, netlist, fit, code)
 
     # transistors at tail codes the fit did not use
     checks = [fit["fit_code"] + offset for offset in CHECK_OFFSETS

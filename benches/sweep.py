@@ -7,7 +7,7 @@ import sys
 
 sys.path.insert(0, os.getcwd())
 from osc import measure, model, spice  # noqa: E402
-from osc.model_runs import TARGET_AMP, frequency_part, noise_part, tank_runs  # noqa: E402
+from osc.model_runs import TARGET_AMP, frequency_part, loss_part, tank_runs  # noqa: E402
 
 BANK_CODES = [0, 4, 8, 12, 16, 20, 24, 28, 31]
 TAIL_CODES = list(range(0, 32, 2))
@@ -25,7 +25,7 @@ def main():
         bank_freq.append(freq)
 
     # amplitude against tail code at the picked bank code
-    _, r_diff = noise_part(folder, header, netlist, fit, code)
+    r_diff = loss_part(folder, header, netlist, fit)
     amp_by_code = [model.amplitude(i, r_diff / 2, v, fit["scale"])
                    for i, v in zip(fit["currents"], fit["v_slope"])]
     runs = tank_runs(folder, header, netlist, bank, TAIL_CODES)

@@ -104,10 +104,19 @@ def frequency_part(folder, header, netlist):
     return blocks
 
 
+def loss_part(folder, header, netlist, fit):
+    """R_diff of the idle tank at the picked bank code and its frequency."""
+    deck = os.path.join("benches", "model_loss.sp")
+    params = {"bank": fit["bank"], "freq": fit["freq_by_code"][fit["bank"]]}
+    figures = spice.run(deck, "loss", params, folder, header, netlist)
+    return spice.need(figures, ["r_diff"], deck)[0]
+
+
 def noise_part(folder, header, netlist, fit, code):
+    """Input noise of the tank biased at code, 1 MHz either side of f0."""
     deck = os.path.join("benches", "model_noise.sp")
     freq = fit["freq_by_code"][fit["bank"]]
-    params = {"bank": fit["bank"], "code": code, "freq": freq,
+    params = {"bank": fit["bank"], "code": code,
               "fbelow": freq - OFFSET, "fabove": freq + OFFSET}
     figures = spice.run(deck, "noise", params, folder, header, netlist)
-    return spice.need(figures, ["noise_biased", "r_diff"], deck)
+    return spice.need(figures, ["noise_biased"], deck)[0]

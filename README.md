@@ -31,9 +31,12 @@ The table gives the specification's rows and the project's main rows at
 each corner, on the extracted core, DAC and bank and the schematics of the
 detector, comparator, buffer and logic boundary, from the `.ci/run` on a
 clean clone of revision 3ca40f9 with HOME empty (exit 0, 1321 s). The
-`.ci/run` of revision d7a7328, on a clean clone with HOME empty, gave the
-same figures in this table (exit 0, 1204 s). The bank code is the model's
-pick in each run.
+`.ci/run` of revisions d7a7328 and e596c2d, each on a clean clone with
+HOME empty, gave the same figures in this table (exit 0, 1204 s and
+1241 s). The bank code is the model's pick in each run. The rows
+phase_noise, model_agreement and model_frequency come from the model
+bench, whose parameters come from block and tank runs on the same
+netlists at the same corner; the others from transistor runs.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -71,8 +74,8 @@ frequency within 1.9 MHz of the transistors'. The transient's 20 ps step reads a
 
 The `.ci/run` of revision 3ca40f9 took 1321 s (22.0 min) on 8 cores,
 within the 30 min aim, with one other sign-off run beside it at low
-priority; that of revision d7a7328 took 1204 s (20.1 min) with nothing
-beside it. A `whole` run with its model part took 396 s of user CPU at
+priority; those of revisions d7a7328 and e596c2d took 1204 s (20.1 min)
+and 1241 s (20.7 min) with nothing beside them. A `whole` run with its model part took 396 s of user CPU at
 ss_cold (signoff sim at revision ebe3949), inside the plan's 7 min; its
 deck alone took about 375 s, over the 6 min aim (listed as whole_time). Summed from the run folders' times in that CI run, where
 the configurations run side by side and share the cores, the runs took

@@ -37,7 +37,11 @@ CTP      tank_p   0        {tank_cap}
 CTN      tank_n   0        {tank_cap}
 ITP      tank_p   0        {tank_current}
 ITN      tank_n   0        {tank_current}
-IDRIVE   tank_p   tank_n   dc 0 sin(0 {drive} 1.5g 0 0 0)
+* The drive stops once the decision's clock phase has ended, so the tank
+* rings down while the held decision waits for the next rising edge.
+Vgate    gate     0        pwl(0 1 44.5n 1 45n 0)
+BDRIVE   tank_p   tank_n   I = {drive} * sin(2 * pi * 1.5g * time) * v(gate)
+IPROBE   tank_p   tank_n   dc 0 ac 1
 
 * ----------------------------------------------------------------------------
 * Detector enable and gated comparator clock
@@ -58,36 +62,59 @@ Xcomp_in comp_cell comp    vddh     0        sg13g2_buf_1
 CWD      det      0        10f      $ wiring, as in osc_top
 CWR      ref      0        10f
 
-.options method=gear reltol=1e-4
+* Trapezoidal steps of 40 ps keep the tank's amplitude, where Gear at 40 ps
+* damped it and read the trip 2.7 mV low. At tt the trip read 187.9, 188.3
+* and 188.7 mV at 40, 20 and 10 ps, within the search's resolution.
+.options method=trap reltol=1e-4
 
 .control
 set num_threads=1
 save v(tank_p) v(tank_n) v(det) v(ref) v(comp) v(vddh) v(vdd) v(xdetector.threshold)
 
 * ----------------------------------------------------------------------------
+* Bracket from the small-signal tank
+* ----------------------------------------------------------------------------
+* The bracket is centred on 0.1875 V over the tank's small-signal impedance,
+* which gave 174.6 mV at each corner with a scale of 0.93, so the detector's
+* peak currents hardly bend the tank's response. The bracket of +-18 %
+* holds more than 3 sigma of the trip at every corner, and six bisections
+* leave about 1 mV between its ends.
+ac lin 1 1.5g 1.5g
+let impedance = abs(v(tank_p) - v(tank_n))
+set impedance_text = "$&impedance"
+destroy all
+setplot const
+let centre = 0.1875 / $impedance_text
+let low = centre * 0.82
+let high = centre * 1.18
+let bracket_low = low
+let bracket_high = high
+
+* ----------------------------------------------------------------------------
 * Bisection on the drive
 * ----------------------------------------------------------------------------
 * The decision falls at the gated edge at 18 ns, after the tank has settled
-* for eight envelope time constants and det for eight of its own, and comp
-* is read 6 ns later, as the logic reads it at the next edge.
-let low = 70u
-let high = 134u
+* for eight envelope time constants and det for eight of its own. comp is
+* read at the next rising edge, 50 ns later, as the logic reads it, because
+* the StrongARM decides only while its clock is high and the hold latch
+* keeps the decision through the low phase.
 let amp_low = 0
 let amp_high = 0
 let error_low = 0
 let error_high = 0
 let trial = 0
-while trial < 7
+while trial < 6
   let value = (low + high) / 2
   alterparam drive = $&value
   reset
-  tran 20p 24n
+  tran 40p 69n 0 40p
   let diff = v(tank_p) - v(tank_n)
   meas tran diff_pp pp diff from=9n to=18n > /dev/null
   let gap = v(det) - v(ref)
   meas tran gap_mean avg gap from=12n to=17.8n > /dev/null
-  meas tran level find v(comp) at=24n > /dev/null
-  meas tran rail find v(vddh) at=24n > /dev/null
+  meas tran rail find v(vddh) at=1n > /dev/null
+  let half = rail / 2
+  meas tran level find v(comp) when v(clk_ref)=half rise=2 > /dev/null
   meas tran threshold avg v(xdetector.threshold) from=12n to=17.8n > /dev/null
   meas tran core avg v(vdd) from=12n to=17.8n > /dev/null
   set amp_text = "$&diff_pp"
@@ -119,6 +146,7 @@ end
 * trip then reads far outside every window.
 let trip = (amp_low + amp_high) / 2 * 1000
 let offset = (error_low + error_high) / 2 * 1000
+let position = ((low + high) / 2 - bracket_low) / (bracket_high - bracket_low)
 
 * ----------------------------------------------------------------------------
 * Amplitude rise when det_en falls
@@ -127,7 +155,7 @@ let value = (low + high) / 2
 alterparam drive = $&value
 alterparam enable = 0
 reset
-tran 20p 24n
+tran 40p 24n 0 40p
 let diff = v(tank_p) - v(tank_n)
 meas tran diff_pp pp diff from=9n to=18n > /dev/null
 set amp_text = "$&diff_pp"
@@ -140,5 +168,6 @@ echo "trip_mv = $&trip"
 echo "unload_pct = $&unload"
 echo "offset_at_trip_mv = $&offset"
 echo "threshold_mv = $&threshold_mv"
+echo "bracket_position = $&position"
 .endc
 .end

@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, os.getcwd())
 from osc import measure, model, spice  # noqa: E402
-from osc.model_runs import frequency_part  # noqa: E402
+from osc.model_runs import frequency_part, settled_window  # noqa: E402
 
 REFERENCE_PERIOD = 50e-9
 SETTLED_SPAN = 60e-9
@@ -47,15 +47,8 @@ def figures(folder):
     code = measure.code_value(time, code_bits, level, stop)
     done = measure.code_value(time, [data["v(cal_done)"]], level, stop)
 
-    print(f"freq_mhz = {freq / 1e6:.3f}")
-    print(f"amp_mv = {amp * 1e3:.2f}")
-    print(f"settled_amp_mv = {settled * 1e3:.2f}")
-    print(f"lo_mv = {lo * 1e3:.2f}")
-    print(f"power_uw = {power * 1e6:.2f}")
-    print(f"startup_ns = {startup * 1e9:.2f}")
-    print(f"settle_cycles = {settle}")
-    print(f"tail_code = {code}")
-    print(f"cal_done = {done}")
+    return {"freq": freq, "amp": amp, "settled": settled, "lo": lo, "power": power,
+            "startup": startup, "settle": settle, "code": code, "done": done}
 
 
 def main():
@@ -66,7 +59,25 @@ def main():
     print(f"freq_pred_mhz = {fit['freq_by_code'][bank] / 1e6:.3f}")
     spice.run(os.path.join("benches", "whole.sp"), "whole", {"bank": bank},
               folder, header, netlist)
-    figures(folder)
+    result = figures(folder)
+
+    # The deck's 20 ps step reads the tank 0.3 % low, so the frequency is
+    # read again on the settled tank at the calibrated codes, at the fine
+    # step and at half of it.
+    fine, half = settled_window(folder, header, netlist, bank, result["code"], result["amp"])
+
+    print(f"freq_mhz = {half / 1e6:.3f}")
+    print(f"freq_fine_mhz = {fine / 1e6:.3f}")
+    print(f"freq_halving_mhz = {abs(half - fine) / 1e6:.3f}")
+    print(f"freq_coarse_mhz = {result['freq'] / 1e6:.3f}")
+    print(f"amp_mv = {result['amp'] * 1e3:.2f}")
+    print(f"settled_amp_mv = {result['settled'] * 1e3:.2f}")
+    print(f"lo_mv = {result['lo'] * 1e3:.2f}")
+    print(f"power_uw = {result['power'] * 1e6:.2f}")
+    print(f"startup_ns = {result['startup'] * 1e9:.2f}")
+    print(f"settle_cycles = {result['settle']}")
+    print(f"tail_code = {result['code']}")
+    print(f"cal_done = {result['done']}")
 
 
 if __name__ == "__main__":

@@ -19,8 +19,22 @@ TARGET_AMP = 0.1875 * 1.03
 # fitted frequency by under 1 MHz.
 PRIOR_SCALE = 1.3
 LOSS_FREQS = np.linspace(1.2e9, 1.9e9, 71)
+
+# Tank runs. The trapezoidal rule reads an LC low by about (w h)^2 / 12, so
+# amplitude runs take 20 ps and frequency runs 5 ps, where halving the step
+# moves the tank's frequency by about 0.2 MHz (whole prints both readings).
+# The fine runs are short, because a kick near the final amplitude leaves
+# the frequency within 0.02 MHz of its settled value after 4 ns.
+COARSE_STEP = 20e-12
+FINE_STEP = 5e-12
 TANK_SPAN = 60e-9
 READ_FROM = 30e-9
+FIT_SPAN = 30e-9
+FIT_FROM = 12e-9
+WINDOW_SPAN = 16e-9
+WINDOW_FROM = 4e-9
+KICK = 4.2e-3
+KICK_AMP = 0.19
 
 
 # ----------------------------------------------------------------------------
@@ -49,12 +63,18 @@ def block_figures(folder, header, netlist):
     }
 
 
-def tank_runs(folder, header, netlist, bank, codes):
-    """Frequency and differential amplitude of the loaded tank at each tail code."""
+def tank_runs(folder, header, netlist, bank, codes, step=COARSE_STEP, span=TANK_SPAN,
+              read_from=READ_FROM, amp=KICK_AMP):
+    """Frequency and differential amplitude of the loaded tank at each tail code.
+
+    Each run is kicked to about amp and read from read_from to span.
+    """
     deck = os.path.join("benches", "model_tank.sp")
+    tag = f"bank{bank}_{step * 1e12:g}ps"
     params = {"bank": bank, "codes": " ".join(str(code) for code in codes),
-              "span": f"{TANK_SPAN * 1e9:g}n"}
-    figures = spice.run(deck, f"tank_bank{bank}", params, folder, header, netlist)
+              "step": f"{step * 1e12:g}p", "span": f"{span * 1e9:g}n",
+              "kick": f"{KICK * amp / KICK_AMP * 1e3:.4f}m"}
+    figures = spice.run(deck, f"tank_{tag}", params, folder, header, netlist)
     if spice.need(figures, ["tank_runs"], deck)[0] != len(codes):
         raise spice.SpiceError(f"{deck}: ran {figures['tank_runs']} of {len(codes)} codes")
     results = []
@@ -62,9 +82,9 @@ def tank_runs(folder, header, netlist, bank, codes):
         raw = os.path.join(folder, f"tank_code{code}")
         data = measure.read_wrdata(raw)
         time, tank = data["time"], data["tank"]
-        freq = measure.frequency(time, tank, READ_FROM, TANK_SPAN)
-        results.append((freq, measure.amplitude(time, tank, READ_FROM, TANK_SPAN, 1 / freq)))
-        os.replace(raw, os.path.join(folder, f"tank_bank{bank}_code{code}.txt"))
+        freq = measure.frequency(time, tank, read_from, span)
+        results.append((freq, measure.amplitude(time, tank, read_from, span, 1 / freq)))
+        os.replace(raw, os.path.join(folder, f"tank_{tag}_code{code}.txt"))
     return results
 
 
@@ -81,13 +101,14 @@ def tank_loss(blocks, freq):
 # ----------------------------------------------------------------------------
 
 def frequency_part(folder, header, netlist):
-    """Fits C_fixed and k from one tank run and picks the bank code."""
+    """Fits C_fixed and k from one tank run at the fine step and picks the bank code."""
     blocks = block_figures(folder, header, netlist)
     r_side = tank_loss(blocks, TARGET_FREQ) / 2
     prior = [model.amplitude(i, r_side, v, PRIOR_SCALE)
              for i, v in zip(blocks["currents"], blocks["v_slope"])]
     fit_code = model.calibrated_code(prior, TARGET_AMP)
-    (fit_freq, fit_amp), = tank_runs(folder, header, netlist, FIT_BANK, [fit_code])
+    (fit_freq, fit_amp), = tank_runs(folder, header, netlist, FIT_BANK, [fit_code], FINE_STEP,
+                                     FIT_SPAN, FIT_FROM, TARGET_AMP)
 
     c_fixed = model.fit_fixed_capacitance(fit_freq, blocks["inductance"], FIT_BANK,
                                           blocks["c_bank0"], blocks["c_bits"])
@@ -120,3 +141,13 @@ def noise_part(folder, header, netlist, fit, code):
               "fbelow": freq - OFFSET, "fabove": freq + OFFSET}
     figures = spice.run(deck, "noise", params, folder, header, netlist)
     return spice.need(figures, ["noise_biased"], deck)[0]
+
+
+def settled_window(folder, header, netlist, bank, code, amp):
+    """Frequency of the tank at bank and code, kicked to amp, at the fine step and half of it."""
+    readings = {}
+    for step in (FINE_STEP, FINE_STEP / 2):
+        (freq, _), = tank_runs(folder, header, netlist, bank, [code], step, WINDOW_SPAN,
+                               WINDOW_FROM, amp)
+        readings[step] = freq
+    return readings[FINE_STEP], readings[FINE_STEP / 2]

@@ -10,18 +10,32 @@ RP       sp       tp       50
 RN       sn       tn       50
 VQ       tq       0        {vdd}
 
-* nbias from a 10 uA diode for each copy
-IREF     0        iref     10u
-XMD      iref     iref     0        0        sg13_lv_nmos  w=4u  l=2u    ng=4
-IREFQ    0        irefq    10u
-XMDQ     irefq    irefq    0        0        sg13_lv_nmos  w=4u  l=2u    ng=4
+* ----------------------------------------------------------------------------
+* Bias blocks and tail DACs
+* ----------------------------------------------------------------------------
+* Each copy takes nbias from a DAC of its own, so that the sinks follow
+* 1/R_rsil as in the circuit and the swinging copy cannot disturb the quiet
+* one's bias. Every code pin is low and the tail sits at the core's common
+* source.
+VHI      vhi      0        {vddh}
+VBG      bg       0        0.6
+XRBG     bg       bgs      0        rsil     w=0.5u   l=428u
+VBGS     bgs      0        0
+FREF     vhi      iref     VBGS     0.1
+RREF     vhi      iref     10meg
+FREFQ    vhi      irefq    VBGS     0.1
+RREFQ    vhi      irefq    10meg
+XDAC     tail     iref     nbias    0 0 0 0 0 vhi 0  osc_tail_dac
+XDACQ    tail     irefq    nbiasq   0 0 0 0 0 vhi 0  osc_tail_dac
+Vtail    tail     0        0.35
 
-* swinging copy and quiet copy
+* ----------------------------------------------------------------------------
+* Swinging copy and quiet copy
+* ----------------------------------------------------------------------------
 VDDH     vddh     0        {vddh}
 VDDQ     vddq     0        {vddh}
-VEN      en       0        {vddh}
-XBUF     tp       tn       lo_p     lo_n     iref     en       vddh     0  osc_buffer
-XBUFQ    tq       tq       lq_p     lq_n     irefq    en       vddq     0  osc_buffer
+XBUF     tp       tn       lo_p     lo_n     nbias    vhi      vddh     0  osc_buffer
+XBUFQ    tq       tq       lq_p     lq_n     nbiasq   vhi      vddq     0  osc_buffer
 CLP      lo_p     0        50f
 CLN      lo_n     0        50f
 CQP      lq_p     0        50f
@@ -29,6 +43,7 @@ CQN      lq_n     0        50f
 
 .control
 set num_threads=1
+save v(lo_p) v(lo_n) v(tp) v(tn) i(VDDH) i(VDDQ)
 tran 5p 20n
 meas tran loud avg i(VDDH) from=10n to=20n
 meas tran quiet avg i(VDDQ) from=10n to=20n

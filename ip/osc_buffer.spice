@@ -8,10 +8,18 @@
 XMP     lo_p    tank_n  sp     vss   sg13_lv_nmos  w=10u   l=0.13u  ng=2
 XMN     lo_n    tank_p  sn     vss   sg13_lv_nmos  w=10u   l=0.13u  ng=2
 
-* loads, 2 kOhm
+* loads, 2 kOhm in five equal segments a side
 * pole near 1.1 GHz with 50 fF and the drain, gain about 1.3 at 1.5 GHz
-XRP     vddh    lo_p    vss          rsil          w=0.5u  l=142u
-XRN     vddh    lo_n    vss          rsil          w=0.5u  l=142u
+XRP1    lo_p    rp1     vss          rsil          w=0.5u  l=28.4u
+XRP2    rp1     rp2     vss          rsil          w=0.5u  l=28.4u
+XRP3    rp2     rp3     vss          rsil          w=0.5u  l=28.4u
+XRP4    rp3     rp4     vss          rsil          w=0.5u  l=28.4u
+XRP5    rp4     vddh    vss          rsil          w=0.5u  l=28.4u
+XRN1    lo_n    rn1     vss          rsil          w=0.5u  l=28.4u
+XRN2    rn1     rn2     vss          rsil          w=0.5u  l=28.4u
+XRN3    rn2     rn3     vss          rsil          w=0.5u  l=28.4u
+XRN4    rn3     rn4     vss          rsil          w=0.5u  l=28.4u
+XRN5    rn4     vddh    vss          rsil          w=0.5u  l=28.4u
 
 * source sinks from nbias
 * sink sets the current, not the swing

@@ -126,10 +126,11 @@ edge_tie  = layout.create_cell("ptap1", "SG13_dev", {"w": f"{-2 * TIE_LEFT:.2f}u
 # ----------------------------------------------------------------------------
 # Gain device and switch
 # ----------------------------------------------------------------------------
-# Both have their sources (node s) on the outer diffusion columns, so one pair
-# of Metal2 columns joins them straight down. The switch's middle column is
-# node k. Each gate strap runs below its device and is contacted on the axis
-# side, clear of the columns.
+# Both have their sources (node s) on the outer diffusion columns, which run
+# straight down on Metal1 alone, because Metal2 over them couples s into the
+# drain between them (1.3 fF on lo in the first cut). The switch's middle
+# column is node k. Each gate strap runs below its device and is contacted on
+# the axis side, clear of the columns.
 for cell, y in ((switch, SWITCH_Y), (gain, GAIN_Y)):
     place(cell, db.DTrans(DEVICE_X, y))
     rect("poly", DEVICE_X + 0.34, y - 0.50, DEVICE_X + GATE_TAP + 0.15, y - 0.18)
@@ -137,16 +138,11 @@ for cell, y in ((switch, SWITCH_Y), (gain, GAIN_Y)):
     via1(DEVICE_X + GATE_TAP, y - 0.34)
     rect("metal1", DEVICE_X + GATE_TAP, y - 0.485, DEVICE_X + GATE_TAP + 0.30, y - 0.195)
     rect("metal2", DEVICE_X + GATE_TAP, y - 0.485, DEVICE_X + GATE_TAP + 0.50, y - 0.195)
-    for column in SOURCES:
-        x = DEVICE_X + column
-        rect("metal1", x - 0.13, y, x + 0.13, y + FINGER)
-        for step in range(8):
-            square("via1", x, y + 0.35 + 0.6 * step, 0.19)
 
 for column in SOURCES:
     x = DEVICE_X + column
-    rect("metal2", x - 0.13, SWITCH_Y, x + 0.13, GAIN_Y + FINGER)
-rect("metal2", DEVICE_X + SOURCES[0] - 0.13, 30.85, DEVICE_X + SOURCES[1] + 0.13, 31.15)
+    rect("metal1", x - 0.08, SWITCH_Y, x + 0.08, GAIN_Y)
+rect("metal1", DEVICE_X + SOURCES[0] - 0.08, 30.85, DEVICE_X + SOURCES[1] + 0.08, 31.15)
 
 # node k down from the switch's middle column and out to the sink rows
 x = DEVICE_X + DRAIN
@@ -223,8 +219,8 @@ stack_x, stack_y = STACK_AT
 rect("topmetal1", MIM_X + BYPASS - 1.0, stack_y - 0.82, stack_x + 0.8, stack_y + 0.82)
 square("topvia1", stack_x, stack_y, 0.42)
 square("metal5", stack_x, stack_y, 0.62)
-stack(stack_x, stack_y, ("via4", "metal4", "via3", "metal3", "via2", "metal2"))
-rect("metal2", stack_x, stack_y - 0.15, DEVICE_X + SOURCES[0], stack_y + 0.15)
+stack(stack_x, stack_y, ("via4", "metal4", "via3", "metal3", "via2", "metal2", "via1", "metal1"))
+rect("metal1", stack_x, stack_y - 0.15, DEVICE_X + SOURCES[0], stack_y + 0.15)
 
 plate_x = sum(VSS_X) / 2
 for y in PLATE_TIES:

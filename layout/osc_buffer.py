@@ -32,8 +32,7 @@ FINGER     = 5.0
 SOURCES    = (0.15, 1.17)
 DRAIN      = 0.66
 GATE_TAP   = 1.70
-TANK_X     = -1.0
-EN_X       = -1.7
+TANK_X     = -2.3
 
 # load array, strips top to bottom: dummy, five segments, dummy
 LOAD_X     = -4.8
@@ -72,7 +71,8 @@ LAYERS = {name: layout.layer(number, datatype) for name, (number, datatype) in {
     "metal2":  (10, 0),  "via2":    (29, 0),   "metal3":    (30, 0),   "via3":     (49, 0),
     "metal4":  (50, 0),  "via4":    (66, 0),   "metal5":    (67, 0),   "topvia1":  (125, 0),
     "topmetal1": (126, 0), "extblock": (111, 0),
-    "label1":  (8, 25),  "label2":  (10, 25),  "label3":    (30, 25),  "label4":   (50, 25)}.items()}
+    "label1":  (8, 25),  "label2":  (10, 25),  "label3":    (30, 25),  "label4":   (50, 25),
+    "label5":  (67, 25)}.items()}
 
 
 def rect(layer, x1, y1, x2, y2, mirrored=True):
@@ -152,13 +152,13 @@ for step in range(8):
 rect("metal2", x - 0.13, 24.45, x + 0.13, SWITCH_Y + FINGER)
 rect("metal2", K_X - 0.15, 24.45, x + 0.13, 24.75)
 
-# switch gate to the en line, gain gate to the tank line
+# switch gates to one en line on the axis, gain gates to the tank lines
 gate_x = DEVICE_X + GATE_TAP
-rect("metal2", gate_x - 0.145, SWITCH_Y - 0.49, EN_X + 0.15, SWITCH_Y - 0.19)
-rect("metal2", EN_X - 0.15, EN_Y - 0.15, EN_X + 0.15, SWITCH_Y - 0.19)
-via2(gate_x, GAIN_Y - 0.34)
-rect("metal3", gate_x - 0.145, GAIN_Y - 0.49, TANK_X + 0.15, GAIN_Y - 0.19)
-rect("metal3", TANK_X - 0.15, 0.0, TANK_X + 0.15, GAIN_Y - 0.19)
+rect("metal2", gate_x - 0.145, SWITCH_Y - 0.49, 0.0, SWITCH_Y - 0.19)
+rect("metal2", -0.15, EN_Y - 0.15, 0.15, SWITCH_Y - 0.19, mirrored=False)
+stack(gate_x, GAIN_Y - 0.34, ("via2", "metal3", "via3", "metal4", "via4"))
+rect("metal5", gate_x - 0.15, GAIN_Y - 0.49, TANK_X + 0.15, GAIN_Y - 0.19)
+rect("metal5", TANK_X - 0.15, 0.0, TANK_X + 0.15, GAIN_Y - 0.19)
 
 # ----------------------------------------------------------------------------
 # Loads
@@ -268,12 +268,11 @@ rect("metal1", VSS_X[0], VSS_Y[0] - 0.05, VSS_X[1], SINK_Y + SINK_ROWS * ROW_PIT
 top.insert(db.DCellInstArray(edge_tie.cell_index(), db.DTrans(TIE_LEFT, VSS_Y[0])))
 rect("metal1", TIE_LEFT, VSS_Y[0] - 0.05, -TIE_LEFT, VSS_Y[1] + 0.05, mirrored=False)
 rect("metal2", NBIAS_X - 0.15, NBIAS_Y - 0.15, -NBIAS_X + 0.15, NBIAS_Y + 0.15, mirrored=False)
-rect("metal2", EN_X - 0.15, EN_Y - 0.15, -EN_X + 0.15, EN_Y + 0.15, mirrored=False)
 rect("metal4", VDDH_X - 0.3, VDDH_Y[0], -VDDH_X + 0.3, VDDH_Y[1], mirrored=False)
 stack(VDDH_X, sum(VDDH_Y) / 2, ("via2", "metal3", "via3"))
 
-label("label3", "tank_p", TANK_X, 0.3)
-label("label3", "tank_n", -TANK_X, 0.3)
+label("label5", "tank_p", TANK_X, 0.3)
+label("label5", "tank_n", -TANK_X, 0.3)
 label("label2", "lo_n", drain_x, TOP - 0.2)
 label("label2", "lo_p", -drain_x, TOP - 0.2)
 label("label2", "nbias", 0.0, NBIAS_Y)

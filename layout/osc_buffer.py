@@ -8,11 +8,10 @@ import klayout.db as db
 # ----------------------------------------------------------------------------
 # The right half is the left one mirrored about x = 0, the tank's axis. The
 # left half holds XMN (gate tank_p, drain lo_n), the right half XMP. The tank
-# lines enter at the bottom edge beside the axis and run up to the gates, and
-# lo leaves at the top edge from the drain, because the LO has the least
-# margin. Each half has its gain device and switch in one column beside the
-# axis, its folded load above the bypass capacitor, and its sink rows under
-# the capacitor.
+# lines enter at the bottom edge and run up to the gates, and lo leaves at the
+# top edge from the drain, because the LO has the least margin. Each half has
+# its gain device and switch in one column beside the axis, its folded load
+# above the bypass capacitor, and its sink rows under the capacitor.
 
 # device sizes, from ip/osc_buffer.spice
 GAIN       = {"w": "10u", "l": "0.13u", "ng": 2}
@@ -32,7 +31,8 @@ FINGER     = 5.0
 SOURCES    = (0.15, 1.17)
 DRAIN      = 0.66
 GATE_TAP   = 1.70
-TANK_X     = -2.3
+S_BAR_Y    = 31.0
+K_BAR_Y    = 24.6
 
 # load array, strips top to bottom: dummy, five segments, dummy
 LOAD_X     = -4.8
@@ -127,10 +127,10 @@ edge_tie  = layout.create_cell("ptap1", "SG13_dev", {"w": f"{-2 * TIE_LEFT:.2f}u
 # Gain device and switch
 # ----------------------------------------------------------------------------
 # Both have their sources (node s) on the outer diffusion columns, which run
-# straight down on Metal1 alone, because Metal2 over them couples s into the
-# drain between them (1.3 fF on lo in the first cut). The switch's middle
-# column is node k. Each gate strap runs below its device and is contacted on
-# the axis side, clear of the columns.
+# straight down on Metal1 alone, because Metal2 over them would couple s into
+# the drain between them. The switch's middle column is node k. Each gate
+# strap runs below its device and is contacted on the axis side, clear of the
+# columns.
 for cell, y in ((switch, SWITCH_Y), (gain, GAIN_Y)):
     place(cell, db.DTrans(DEVICE_X, y))
     rect("poly", DEVICE_X + 0.34, y - 0.50, DEVICE_X + GATE_TAP + 0.15, y - 0.18)
@@ -142,23 +142,23 @@ for cell, y in ((switch, SWITCH_Y), (gain, GAIN_Y)):
 for column in SOURCES:
     x = DEVICE_X + column
     rect("metal1", x - 0.08, SWITCH_Y, x + 0.08, GAIN_Y)
-rect("metal1", DEVICE_X + SOURCES[0] - 0.08, 30.85, DEVICE_X + SOURCES[1] + 0.08, 31.15)
+rect("metal1", DEVICE_X + SOURCES[0] - 0.08, S_BAR_Y - 0.15, DEVICE_X + SOURCES[1] + 0.08, S_BAR_Y + 0.15)
 
 # node k down from the switch's middle column and out to the sink rows
 x = DEVICE_X + DRAIN
 rect("metal1", x - 0.13, SWITCH_Y, x + 0.13, SWITCH_Y + FINGER)
 for step in range(8):
     square("via1", x, SWITCH_Y + 0.35 + 0.6 * step, 0.19)
-rect("metal2", x - 0.13, 24.45, x + 0.13, SWITCH_Y + FINGER)
-rect("metal2", K_X - 0.15, 24.45, x + 0.13, 24.75)
+rect("metal2", x - 0.13, K_BAR_Y - 0.15, x + 0.13, SWITCH_Y + FINGER)
+rect("metal2", K_X - 0.15, K_BAR_Y - 0.15, x + 0.13, K_BAR_Y + 0.15)
 
-# switch gates to one en line on the axis, gain gates to the tank lines
+# switch gates to one en line on the axis, gain gates straight down to the
+# tank pins on Metal5, which puts the least capacitance on the tank
 gate_x = DEVICE_X + GATE_TAP
 rect("metal2", gate_x - 0.145, SWITCH_Y - 0.49, 0.0, SWITCH_Y - 0.19)
 rect("metal2", -0.15, EN_Y - 0.15, 0.15, SWITCH_Y - 0.19, mirrored=False)
 stack(gate_x, GAIN_Y - 0.34, ("via2", "metal3", "via3", "metal4", "via4"))
-rect("metal5", gate_x - 0.15, GAIN_Y - 0.49, TANK_X + 0.15, GAIN_Y - 0.19)
-rect("metal5", TANK_X - 0.15, 0.0, TANK_X + 0.15, GAIN_Y - 0.19)
+rect("metal5", gate_x - 0.15, 0.0, gate_x + 0.15, GAIN_Y - 0.19)
 
 # ----------------------------------------------------------------------------
 # Loads
@@ -258,7 +258,7 @@ for row in range(SINK_ROWS + 1):
     via1(NBIAS_X, y0 + 1.6)
 
 last_row = SINK_Y + (SINK_ROWS - 1) * ROW_PITCH
-rect("metal2", K_X - 0.15, SINK_Y + 0.35, K_X + 0.15, 24.75)
+rect("metal2", K_X - 0.15, SINK_Y + 0.35, K_X + 0.15, K_BAR_Y + 0.15)
 rect("metal2", NBIAS_X - 0.15, NBIAS_Y - 0.15, NBIAS_X + 0.15, last_row + 1.75)
 rect("metal1", VSS_X[0], VSS_Y[0] - 0.05, VSS_X[1], SINK_Y + SINK_ROWS * ROW_PITCH - 0.7)
 
@@ -271,8 +271,8 @@ rect("metal2", NBIAS_X - 0.15, NBIAS_Y - 0.15, -NBIAS_X + 0.15, NBIAS_Y + 0.15, 
 rect("metal4", VDDH_X - 0.3, VDDH_Y[0], -VDDH_X + 0.3, VDDH_Y[1], mirrored=False)
 stack(VDDH_X, sum(VDDH_Y) / 2, ("via2", "metal3", "via3"))
 
-label("label5", "tank_p", TANK_X, 0.3)
-label("label5", "tank_n", -TANK_X, 0.3)
+label("label5", "tank_p", gate_x, 0.3)
+label("label5", "tank_n", -gate_x, 0.3)
 label("label2", "lo_n", drain_x, TOP - 0.2)
 label("label2", "lo_p", -drain_x, TOP - 0.2)
 label("label2", "nbias", 0.0, NBIAS_Y)

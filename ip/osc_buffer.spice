@@ -9,7 +9,7 @@ XMP     lo_p    tank_n  sp     vss   sg13_lv_nmos  w=10u   l=0.13u  ng=2
 XMN     lo_n    tank_p  sn     vss   sg13_lv_nmos  w=10u   l=0.13u  ng=2
 
 * loads, 2 kOhm in five equal segments a side
-* pole near 1.1 GHz with 50 fF and the drain, gain about 1.3 at 1.5 GHz
+* pole near 1.1 GHz with 50 fF and the drain, gain about 1.05 at 1.5 GHz at tt
 XRP1    lo_p    rp1     vss          rsil          w=0.5u  l=28.4u
 XRP2    rp1     rp2     vss          rsil          w=0.5u  l=28.4u
 XRP3    rp2     rp3     vss          rsil          w=0.5u  l=28.4u

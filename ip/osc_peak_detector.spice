@@ -49,13 +49,5 @@ XMfeed_pullup   feed_pmos     det_en     vddh          vddh  sg13_lv_pmos  w=1u 
 XMstack_top     stack_top     stack_top  stack_mid     vss   sg13_lv_nmos  w=8u   l=0.5u   ng=2   $ as the cascode
 XMstack_bottom  stack_mid     stack_mid  vss           vss   sg13_lv_nmos  w=4u   l=2u     ng=4   $ as the iref diode
 
-* ----------------------------------------------------------------------------
-* Wire load estimates
-* ----------------------------------------------------------------------------
-Cwire_tank_p    tank_p     vss  10f   $ estimate
-Cwire_tank_n    tank_n     vss  10f   $ estimate
-Cwire_det       det        vss  5f    $ estimate
-Cwire_ref       ref        vss  5f    $ estimate
-Cwire_threshold threshold  vss  5f    $ estimate
-
 .ends osc_peak_detector
+

@@ -37,7 +37,17 @@ XMswitch_mirror pmos_gate     det_en     mirror_top    vss   sg13_lv_nmos  w=8u 
 XMpmos_diode    pmos_gate     pmos_gate  vddh          vddh  sg13_lv_pmos  w=160u l=2u     ng=16  $ W/L 80, weak inversion
 XMpmos_source   threshold     pmos_gate  vddh          vddh  sg13_lv_pmos  w=160u l=2u     ng=16  $ sized for 0.12 V across
 XMpullup        pmos_gate     det_en     vddh          vddh  sg13_lv_pmos  w=1u   l=0.13u  ng=1   $ off-state hold
-XRthreshold     threshold     vdd        vss           rsil  w=2u  l=460u                            $ R_th 1.6 kOhm, trimmed at tt
+* R_th is 1.6 kOhm of rsil, trimmed at tt, in eight rows of 56.37 um. The
+* length is cut from 57.5 um so that the seven extra contact pairs leave the
+* total at the single 460 um resistor's 1599 Ohm at tt.
+XRthreshold0    threshold     threshold_1   vss          rsil  w=2u  l=56.37u
+XRthreshold1    threshold_1   threshold_2   vss          rsil  w=2u  l=56.37u
+XRthreshold2    threshold_2   threshold_3   vss          rsil  w=2u  l=56.37u
+XRthreshold3    threshold_3   threshold_4   vss          rsil  w=2u  l=56.37u
+XRthreshold4    threshold_4   threshold_5   vss          rsil  w=2u  l=56.37u
+XRthreshold5    threshold_5   threshold_6   vss          rsil  w=2u  l=56.37u
+XRthreshold6    threshold_6   threshold_7   vss          rsil  w=2u  l=56.37u
+XRthreshold7    threshold_7   vdd           vss          rsil  w=2u  l=56.37u
 
 * stacked diode, cascode bias one V_GS above the diode's
 * fed by a plain copy of iref, whose error moves the bias by a few mV only

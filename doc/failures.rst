@@ -275,3 +275,70 @@ other's file. The CI run of the same revision passed all four faults by
 chance of timing. Each GDS build now sets TMPDIR to a folder of its own
 under build/tmp. Three rounds of the three builds side by side then ran
 without error; no sign-off run was made after the fix.
+
+26. Frequency read at the integrator's step
+-------------------------------------------
+
+The frequency row and the model's fit read the tank at the 20 ps
+trapezoidal step of ``whole``, which reads an LC low by about
+(w h)^2 / 12. The model therefore picked its bank code for a frequency
+0.3 % below the circuit's, and ``whole`` at tt read 1493.6 MHz where the
+tank runs at 1498.2 MHz. ``whole`` now reads the settled tank at the
+calibrated codes again over 16 ns at 5 and 2.5 ps (halving moves it by
+0.21 MHz), and the model fits its tank run at 5 ps. The picked bank codes
+rose by one at the three corners and at six of the eight crossings.
+
+27. Trip read before a slow decision
+------------------------------------
+
+The trip bench read comp 6 ns after the deciding edge, where the logic
+reads it 50 ns later, on the next rising edge. A comparator slower than
+6 ns at a small input would then give a wrong trial. The bench now reads
+comp at the next rising edge of clk_ref. To keep the run short, the drive
+stops after the clock's high phase, the step is trapezoidal at 40 ps
+(Gear at 40 ps damped the tank and read the trip 2.7 mV low at tt), and
+the bisection's bracket is centred on 0.1875 V over the tank's
+small-signal impedance, so six trials replace seven.
+
+28. Threshold high once R_th was folded
+---------------------------------------
+
+R_th was first drawn as eight rsil rows of 57.5 um in series. Each row
+adds a pair of contact resistances, so R_th came to 1630 Ohm at tt against
+1599 Ohm for the single 460 um resistor. On the extracted detector the
+threshold rose from 66.30 to 67.59 mV, and the loop's trip read 191.5,
+184.7 and 192.9 mV at tt, ss_cold and ff_hot, out of the 185 to 190 mV row
+at tt and ff_hot. The rows are now 56.37 um, and the schematic gives R_th
+as the same eight resistors in series. The trip then reads 188.6, 181.4
+and 188.9 mV, as on the schematic.
+
+29. Planted detector fault lost to the layout
+---------------------------------------------
+
+The fault replica_half_width patched only the detector's schematic. Once
+the detector was drawn, the benches simulated its extracted layout, and
+the patched run read the clean trips (180.5 mV at tt), so the fault was
+no longer caught. The patch now sizes the replica at half width in the
+schematic and the layout together, two of its four fingers strapped to
+vss, and the detector bench then reads 80.2 mV at tt.
+
+30. Buffer bench on an ideal bias
+---------------------------------
+
+The buffer bench fed nbias from an ideal 10 uA diode, so its sinks did not
+follow rsil. From the tail DAC's nbias they carry 140.6 uA at tt against
+134.7 uA, and at 85 C with slow passives and 0.72/1.08 V only 101.1 uA,
+where the gain falls from 1.02 to 0.85. Each copy in the bench now has a
+DAC of its own, and the gain row runs at that crossing too.
+
+31. Drawn buffer wiring on lo and the tank
+------------------------------------------
+
+Load strips at a 1 um pitch broke the EXTBlock space (EXTB.b) and small
+gate pads broke the Metal1 and Metal2 minimum areas; one EXTBlock now
+covers the array and the pads are longer. Metal2 over the source columns
+beside the drains put 1.31 fF from lo to the source node, and the sources
+now use Metal1 alone (1.56 fF a side on lo in all). Metal3 tank lines
+beside the axis next to the en lines loaded the tank by about 4.3 fF a
+side; Metal5 lines straight up from the gates and one en line on the axis
+bring it to about 3.1 fF.

@@ -12,9 +12,11 @@ XBANK   tank_p   tank_n   bk4 bk3 bk2 bk1 bk0 vdd vss  osc_cap_bank
 XDAC    tail     iref     nbias    sw4 sw3 sw2 sw1 sw0 sw_base vss  osc_tail_dac
 
 * wiring between blocks, estimate
-* The core, bank and DAC carry their own wiring in their extracted netlists.
-* What is left is about 150 um a side of tank line from the core and bank to
-* the inductors, detector and buffer, and 50 um of tail line to the DAC.
+* Every block but the comparator carries its own wiring in its extracted
+* netlist. What is left is about 150 um a side of tank line from the core
+* and bank to the inductors, detector and buffer, at the 0.1 fF/um that the
+* detector's own tank lines read (10 fF over 99 um), rounded up for the
+* inductor pads, and 50 um of tail line to the DAC.
 CWP     tank_p   vss      20f
 CWN     tank_n   vss      20f
 CWT     tail     vss      10f
@@ -25,7 +27,9 @@ XCMP    det      ref      clk_comp comp     vddh     vss      osc_comparator
 XCTL    clk_ref  rst_n    en       comp     sw4 sw3 sw2 sw1 sw0 sw_base det_en clk_comp
 +       tail4 tail3 tail2 tail1 tail0 cal_done vddh vss  osc_control
 
-* detector wiring, estimate
+* detector to comparator, estimate
+* about 50 um of det and ref line, at the 0.2 fF/um of det's tracks in the
+* detector's extraction
 CWD     det      vss      10f
 CWR     ref      vss      10f
 

@@ -1,6 +1,6 @@
 comparator decision, delay, supply current and kickback
 * ----------------------------------------------------------------------------
-* comparator.sp    osc_comparator at 1 mV, both common modes
+* comparator.sp    osc_comparator at 1 and 0.1 mV, both common modes
 * ----------------------------------------------------------------------------
 .include ip/osc_comparator.spice
 
@@ -51,18 +51,29 @@ set decide_neg = 1
 set delay_ps   = 0
 set supply_ua  = 0
 set kick_mv    = 0
+set residual_uv = 0
 
 foreach level 0.3 0.7
+
+  * --------------------------------------------------------------------------
+  * Decisions at 1 mV
+  * --------------------------------------------------------------------------
+  * Each decision is read at the next rising clock edge, as the logic reads it.
   alterparam cm = $level
+  alterparam vdiff = 1m
   reset
-  tran 20p 300n
+  tran 20p 311n
 
   meas tran rail  find v(vddh_comparator) at=1n > /dev/null
   let half = rail/2
+  set half_level = "$&half"
   let neg = $level - 0.5m
-  meas tran out_pos1  find v(out) at=105n > /dev/null
-  meas tran out_neg   find v(out) at=205n > /dev/null
-  meas tran out_pos2  find v(out) at=295n > /dev/null
+  meas tran read_pos1  when v(clk)=half rise=3 > /dev/null
+  meas tran read_neg   when v(clk)=half rise=5 > /dev/null
+  meas tran read_pos2  when v(clk)=half rise=7 > /dev/null
+  meas tran out_pos1   find v(out) at=read_pos1 > /dev/null
+  meas tran out_neg    find v(out) at=read_neg > /dev/null
+  meas tran out_pos2   find v(out) at=read_pos2 > /dev/null
   if out_pos1 < half
     set decide_pos = 0
   end
@@ -73,38 +84,48 @@ foreach level 0.3 0.7
     set decide_neg = 0
   end
 
-  meas tran edge_fall  when v(clk)=half rise=3 > /dev/null
-  meas tran edge_rise  when v(clk)=half rise=5 > /dev/null
-  * A wrong decision leaves out without its edge, so a missing or late edge
-  * adds no delay and shows up in decide_pos or decide_neg instead.
-  let out_fall = edge_fall
-  let out_rise = edge_rise
-  meas tran out_fall   when v(out)=half fall=1 td=105n > /dev/null
-  meas tran out_rise   when v(out)=half rise=1 td=205n > /dev/null
-  let delay_fall = out_fall - edge_fall
-  let delay_rise = out_rise - edge_rise
-  if delay_fall > 40n
-    let delay_fall = 0
-  end
-  if delay_rise > 40n
-    let delay_rise = 0
-  end
-  let delay = max(delay_fall, delay_rise) * 1e12
-  if delay > $delay_ps
-    set delay_ps = $&delay
-  end
-
   meas tran charge  integ i(Vcomparator) from=60n to=260n > /dev/null
   let supply = -charge / 200n * 1e6
   if supply > $supply_ua
     set supply_ua = $&supply
   end
 
+  * kick on inp during the negative input, and what is left of it just
+  * before the next decision
   meas tran inp_max  max v(inp) from=100n to=175n > /dev/null
   meas tran inp_min  min v(inp) from=100n to=175n > /dev/null
   let kick = max(abs(inp_max - neg), abs(inp_min - neg)) * 1e3
   if kick > $kick_mv
     set kick_mv = $&kick
+  end
+  meas tran next_edge  when v(clk)=half rise=4 > /dev/null
+  let settle_at = next_edge - 0.2n
+  meas tran inp_left  find v(inp) at=settle_at > /dev/null
+  meas tran inn_left  find v(inn) at=settle_at > /dev/null
+  let residual = abs(inp_left - inn_left + 1m) * 1e6
+  if residual > $residual_uv
+    set residual_uv = $&residual
+  end
+
+  * --------------------------------------------------------------------------
+  * Delay at 0.1 mV
+  * --------------------------------------------------------------------------
+  * A decision not reached while the clock is high is lost, so a missing
+  * output edge counts as a delay of 50 ns and fails the row.
+  alterparam vdiff = 0.1m
+  reset
+  tran 20p 230n
+  let half = $half_level
+
+  meas tran edge_fall  when v(clk)=half rise=3 > /dev/null
+  meas tran edge_rise  when v(clk)=half rise=5 > /dev/null
+  let out_fall = edge_fall + 50n
+  let out_rise = edge_rise + 50n
+  meas tran out_fall   when v(out)=half fall=1 td=edge_fall > /dev/null
+  meas tran out_rise   when v(out)=half rise=1 td=edge_rise > /dev/null
+  let delay = max(out_fall - edge_fall, out_rise - edge_rise) * 1e12
+  if delay > $delay_ps
+    set delay_ps = $&delay
   end
 end
 
@@ -113,5 +134,6 @@ echo "decide_neg = $decide_neg"
 echo "delay_ps = $delay_ps"
 echo "supply_ua = $supply_ua"
 echo "kickback_mv = $kick_mv"
+echo "kick_residual_uv = $residual_uv"
 .endc
 .end

@@ -17,13 +17,17 @@ XMCN3      clk_b      clk_2      vss        vss   sg13_lv_nmos w=8u    l=0.13u n
 * StrongARM core
 * ----------------------------------------------------------------------------
 * tail
-XMT        tail       clk_b      vddh       vddh  sg13_lv_pmos w=16u   l=0.13u ng=4   $ under 25 mV drop at eval
+XMTA       tail       clk_b      vddh       vddh  sg13_lv_pmos w=8u    l=0.13u ng=2   $ a switch, under 25 mV drop at eval
+XMTB       tail       clk_b      vddh       vddh  sg13_lv_pmos w=8u    l=0.13u ng=2   $ current limit made 0.3 V worse
 
-* input pair
-* Short L is kept for speed, because at 0.7 V common mode and 1.08 V the pair
-* works in weak inversion. Its 2 nm length mismatch then adds to the offset.
-XM1        mid_p      inp        tail       vddh  sg13_lv_pmos w=80u   l=0.25u ng=16  $ 20 um2, offset
-XM2        mid_n      inn        tail       vddh  sg13_lv_pmos w=80u   l=0.25u ng=16  $ 20 um2, offset
+* input quad
+* Each input is two halves on opposite diagonals of the quad. The kit draws
+* its 2 nm length mismatch once a device, not by area, so the halves and the
+* longer L each cut that term.
+XM1A       mid_p      inp        tail       vddh  sg13_lv_pmos w=40u   l=0.5u  ng=8   $ 40 um2 a side, offset
+XM1B       mid_p      inp        tail       vddh  sg13_lv_pmos w=40u   l=0.5u  ng=8
+XM2A       mid_n      inn        tail       vddh  sg13_lv_pmos w=40u   l=0.5u  ng=8
+XM2B       mid_n      inn        tail       vddh  sg13_lv_pmos w=40u   l=0.5u  ng=8
 
 * kickback dummies
 * Each input sees a dummy of the same size whose channel is on during reset
@@ -32,12 +36,14 @@ XM2        mid_n      inn        tail       vddh  sg13_lv_pmos w=80u   l=0.25u n
 * matches the tail edge, because a faster or slower edge leaves a spike.
 XMDP       dummy_b    clk_2      vddh       vddh  sg13_lv_pmos w=4u    l=0.13u ng=1   $ edge matched to tail
 XMDN       dummy_b    clk_2      vss        vss   sg13_lv_nmos w=2u    l=0.13u ng=1
-XMD1       dummy_b    inp        dummy_b    vddh  sg13_lv_pmos w=80u   l=0.25u ng=16  $ copy of XM1
-XMD2       dummy_b    inn        dummy_b    vddh  sg13_lv_pmos w=80u   l=0.25u ng=16  $ copy of XM2
+XMD1A      dummy_b    inp        dummy_b    vddh  sg13_lv_pmos w=40u   l=0.5u  ng=8   $ copy of a pair half
+XMD1B      dummy_b    inp        dummy_b    vddh  sg13_lv_pmos w=40u   l=0.5u  ng=8
+XMD2A      dummy_b    inn        dummy_b    vddh  sg13_lv_pmos w=40u   l=0.5u  ng=8
+XMD2B      dummy_b    inn        dummy_b    vddh  sg13_lv_pmos w=40u   l=0.5u  ng=8
 
 * cross-coupled PMOS
-XM3        latch_p    latch_n    mid_p      vddh  sg13_lv_pmos w=4u    l=0.25u ng=2   $ 0.2 V/V to input
-XM4        latch_n    latch_p    mid_n      vddh  sg13_lv_pmos w=4u    l=0.25u ng=2
+XM3        latch_p    latch_n    mid_p      vddh  sg13_lv_pmos w=8u    l=0.5u  ng=4   $ 4 um2, largest latch share
+XM4        latch_n    latch_p    mid_n      vddh  sg13_lv_pmos w=8u    l=0.5u  ng=4
 
 * cross-coupled NMOS
 XM5        latch_p    latch_n    vss        vss   sg13_lv_nmos w=4u    l=0.5u  ng=2   $ under 0.1 V/V to input
@@ -73,12 +79,5 @@ XMRP1      out_b      reset_b    vddh       vddh  sg13_lv_pmos w=1u    l=0.13u n
 XMRP2      out_b      out        vddh       vddh  sg13_lv_pmos w=1u    l=0.13u ng=1
 XMRN1      out_b      reset_b    reset_mid  vss   sg13_lv_nmos w=1u    l=0.13u ng=1
 XMRN2      reset_mid  out        vss        vss   sg13_lv_nmos w=1u    l=0.13u ng=1
-
-* ----------------------------------------------------------------------------
-* Wire loads (estimates)
-* ----------------------------------------------------------------------------
-Cwire_latch_p  latch_p  vss  2f
-Cwire_latch_n  latch_n  vss  2f
-Cwire_out      out      vss  5f
 
 .ends osc_comparator

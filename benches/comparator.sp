@@ -44,7 +44,7 @@ Xload    load_out  out  vddh_logic  0  sg13g2_buf_1
 
 .control
 set num_threads=1
-save v(clk) v(out) v(inp) v(inn) v(vddh_comparator) i(Vcomparator)
+save v(clk) v(out) v(inp) v(inn) v(vddh_comparator) i(Vcomparator) v(xdut.set_b) v(xdut.reset_b)
 
 set decide_pos = 1
 set decide_neg = 1
@@ -110,20 +110,27 @@ foreach level 0.3 0.7
   * --------------------------------------------------------------------------
   * Delay at 0.1 mV
   * --------------------------------------------------------------------------
-  * A decision not reached while the clock is high is lost, so a missing
-  * output edge counts as a delay of 50 ns and fails the row.
+  * The delay runs to the first fall of set_b or reset_b, the hold latch's
+  * inputs, whichever way the latch resolves. At 0.1 mV the sign is the
+  * offset's, which the rows at 1 mV judge; this row judges only that a
+  * decision is reached while the clock is high. A latch still unresolved
+  * when the clock falls counts as 50 ns and fails the row.
   alterparam vdiff = 0.1m
   reset
-  tran 20p 230n
+  tran 20p 240n
   let half = $half_level
+  let hold_in = (v(xdut.set_b) + v(xdut.reset_b) - abs(v(xdut.set_b) - v(xdut.reset_b))) / 2
 
-  meas tran edge_fall  when v(clk)=half rise=3 > /dev/null
-  meas tran edge_rise  when v(clk)=half rise=5 > /dev/null
-  let out_fall = edge_fall + 50n
-  let out_rise = edge_rise + 50n
-  meas tran out_fall   when v(out)=half fall=1 td=edge_fall > /dev/null
-  meas tran out_rise   when v(out)=half rise=1 td=edge_rise > /dev/null
-  let delay = max(out_fall - edge_fall, out_rise - edge_rise) * 1e12
+  meas tran edge_first   when v(clk)=half rise=3 > /dev/null
+  meas tran edge_second  when v(clk)=half rise=5 > /dev/null
+  let split_first = edge_first + 50n
+  let split_second = edge_second + 50n
+  meas tran split_first   when hold_in=half fall=1 td=edge_first > /dev/null
+  meas tran split_second  when hold_in=half fall=1 td=edge_second > /dev/null
+  let delay = max(split_first - edge_first, split_second - edge_second) * 1e12
+  if delay > 50000
+    let delay = 50000
+  end
   if delay > $delay_ps
     set delay_ps = $&delay
   end

@@ -30,7 +30,7 @@ $(BUILD)/logic/logic_tb.vvp: logic/osc_sar.sv benches/logic_tb.sv benches/logic_
 # ----------------------------------------------------------------------------
 # Layout of the drawn blocks
 # ----------------------------------------------------------------------------
-DRAWN := osc_core osc_tail_dac osc_cap_bank osc_peak_detector osc_buffer
+DRAWN := osc_core osc_tail_dac osc_cap_bank osc_peak_detector osc_comparator osc_buffer
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 

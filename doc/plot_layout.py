@@ -9,7 +9,8 @@ import klayout.db as db
 import klayout.lay as lay
 
 ROOT    = Path(__file__).resolve().parents[1]
-BLOCKS  = ("osc_core", "osc_tail_dac", "osc_cap_bank", "osc_peak_detector", "osc_buffer")
+BLOCKS  = ("osc_core", "osc_tail_dac", "osc_cap_bank", "osc_peak_detector", "osc_comparator",
+           "osc_buffer")
 TARGET  = ROOT / "doc" / "plots" / "layout.png"
 SPACING = 10.0
 WIDTH   = 900

@@ -12,8 +12,7 @@ XBANK   tank_p   tank_n   bk4 bk3 bk2 bk1 bk0 vdd vss  osc_cap_bank
 XDAC    tail     iref     nbias    sw4 sw3 sw2 sw1 sw0 sw_base vss  osc_tail_dac
 
 * wiring between blocks, estimate
-* Every block but the comparator carries its own wiring in its extracted
-* netlist. What is left is about 150 um a side of tank line from the core
+* Every block carries its own wiring in its extracted netlist. What is left is about 150 um a side of tank line from the core
 * and bank to the inductors, detector and buffer, at the 0.1 fF/um that the
 * detector's own tank lines read (10 fF over 99 um), rounded up for the
 * inductor pads, and 50 um of tail line to the DAC.

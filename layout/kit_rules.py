@@ -7,7 +7,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-BLOCKS = ("osc_core", "osc_tail_dac", "osc_cap_bank", "osc_peak_detector", "osc_buffer")
+BLOCKS = ("osc_core", "osc_tail_dac", "osc_cap_bank", "osc_peak_detector", "osc_comparator",
+          "osc_buffer")
 
 # ----------------------------------------------------------------------------
 # Layers and rules

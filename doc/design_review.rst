@@ -261,7 +261,116 @@ below.
        3-sigma row.
      - rows loop_trip_sigma and loop_trip_3sigma.
 
-4. Departures from the plan
+4. Review of the built specification
+------------------------------------
+
+A review of the design with the core, DAC and bank drawn read a clean-clone
+CI run, the tank at four time steps, 30 trip samples at ss_cold and at
+ff_hot, a fresh draw of ``whole`` samples and osc_top with en low after a
+reset. Each case below stands with its fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - The frequency was read at the 20 ps trapezoidal step, 0.30 % below
+       the circuit, and the model picked its bank code for that reading.
+     - eats the frequency margin
+     - ``whole`` reads the settled tank at the calibrated tail code and
+       the model's bank code over 16 ns at 5 and 2.5 ps and prints both;
+       the model fits its tank run at 5 ps. The picked codes rose by one
+       at the corners and at six of the eight crossings (design failure
+       26).
+     - rows frequency (the 2.5 ps reading) and frequency_halving (at most
+       0.3 MHz) at the three corners; row model_frequency.
+   * - R20
+     - Mismatch was judged at tt only. At ff_hot the trip's sigma was
+       10.25 mV and its 3-sigma range 154.8 to 216.3 mV.
+     - breaks amplitude at 3 sigma at a corner
+     - The trip rows run at the corners, and the comparator's input pair
+       and latch PMOS are larger. A fit of 30 samples at ff_hot before the
+       change gave 8.5 mV from the comparator's offset (sigma 2.12 mV at a
+       detector gain of 0.249), 3.0 mV from the threshold and 5.2 mV from
+       the followers, replica and sinks.
+     - rows loop_trip_3sigma at tt, ss_cold and ff_hot and loop_trip_sigma
+       at tt and ss_cold (30 samples each).
+   * - R21
+     - The comparator's 10 ns delay row rejected the larger input pair,
+       although the comparator may decide through its clock's high phase.
+     - eats the amplitude margin
+     - Delay at most 15 ns at 0.1 mV at every corner, derived from the
+       25 ns high phase, a 40 % duty cycle and 5 ns for metastability. The
+       input pair is a quad of 40/0.5 um halves (40 um2 a side) and the
+       latch PMOS 8/0.5 um.
+     - block bench ``comparator`` (rows comparator_positive,
+       comparator_negative and comparator_delay) in the main
+       configuration and in signoff/osc_comparator.toml; the trip rows.
+   * - R22
+     - With en low after a reset osc_top still draws iref, 11.3 uA at tt
+       from vddh, four times the average active power at a 1 % duty cycle.
+     - eats the product's power
+     - A power-down pin that stops iref, with a wake-up from nbias at 0 V,
+       comes with the analog macro.
+     - open, listed as power_down in signoff/pending.
+
+5. Review of the plan for the drawn analog, the macro and its sleep
+--------------------------------------------------------------------
+
+A review of the plan for drawing the detector, comparator and buffer, the
+analog macro and its sleep state found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 34 20
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - P6
+     - Cutting iref whenever en is low leaves nbias (about 5.5 pF) to
+       recharge from 0 V on 10 uA, and a wake-up after a real sleep
+       overruns the 200 ns start-up row.
+     - Standby (en low, iref kept) and a separate power-down pin whose
+       wake-up is judged from nbias at 0 V.
+     - open, listed as power_down in signoff/pending; the start-up row
+       covers standby.
+   * - P7
+     - A calibration whose bias is still rising reads the ramp and ends
+       near code 17.
+     - The logic waits a bias-settle count whenever the bias may have
+       been off.
+     - open, listed as bias_settle in signoff/pending.
+   * - P8
+     - The trip bench read comp 6 ns after its clock edge, and the
+       StrongARM decides only in the clock's high phase.
+     - The trip bench reads comp at the next rising edge of clk_ref, as
+       the logic does (design failure 27); the delay row follows the high
+       phase; the 3-sigma row is the gate at each corner.
+     - bench ``trip`` (rows loop_trip, loop_trip_sigma and
+       loop_trip_3sigma); row comparator_delay.
+   * - P9
+     - Section 7 as first written overran the CI time.
+     - The fine step runs over 16 ns only; the trip's search takes six
+       trials from a bracket centred on the tank's impedance; each
+       configuration is budgeted in core-minutes (README).
+     - CI time of each landing; open as ci_time and whole_time.
+   * - P10
+     - The LO has 6 % margin at 85 C with slow passives and 0.72/1.08 V,
+       and the buffer bench biased from an ideal 10 uA.
+     - The buffer bench takes nbias from the tail DAC, its gain row runs
+       at that crossing, and the drawn buffer keeps 1.56 fF a side on lo.
+     - row buffer_gain_hot_slow of signoff/crossings.toml; ``whole`` at
+       ss_hot_wcs gave an LO of 161.0 mV with the drawn buffer (signoff
+       sim of revision 9e065dd, detector and comparator still schematic).
+
+6. Departures from the plan
 ---------------------------
 
 The following departures were made while designing. Each keeps the plan's

@@ -342,3 +342,17 @@ now use Metal1 alone (1.56 fF a side on lo in all). Metal3 tank lines
 beside the axis next to the en lines loaded the tank by about 4.3 fF a
 side; Metal5 lines straight up from the gates and one en line on the axis
 bring it to about 3.1 fF.
+
+32. Larger comparator, slower and offset at the trip
+----------------------------------------------------
+
+The comparator's offset was the largest share of the trip's spread (8.5
+of 10.24 mV at ff_hot). Its input pair is now a quad of 40/0.5 um halves,
+40 um2 a side, and its latch PMOS 8/0.5 um. Over 30 trip samples the
+sigma fell from 8.36 to 4.91 mV at tt and to 4.81 mV at ss_cold. The
+drawn comparator decides a 0.1 mV input in 21.9 ns at ss_cold, over the
+15 ns row and inside the clock's 25 ns high phase, and its offset at the
+loop's trip reads about -3 mV at every corner, against -1.1 to -1.8 mV
+before. The loop's trip moved to 186.5, 180.9 and 192.1 mV at tt, ss_cold
+and ff_hot, so the 185 to 190 mV row now misses at ff_hot as well as at
+ss_cold. The larger pair is kept for its spread, and both rows stay open.

@@ -356,3 +356,27 @@ loop's trip reads about -3 mV at every corner, against -1.1 to -1.8 mV
 before. The loop's trip moved to 186.5, 180.9 and 192.1 mV at tt, ss_cold
 and ff_hot, so the 185 to 190 mV row now misses at ff_hot as well as at
 ss_cold. The larger pair is kept for its spread, and both rows stay open.
+
+33. Offset of the first drawn comparator
+----------------------------------------
+
+The first drawn comparator passed DRC and LVS but read a built-in offset
+of 10.0 mV at 0.3 V and 6.9 mV at 0.7 V common mode, and its 1 mV
+decisions failed. Unmirrored PCells put a drain beside the gate stub on
+one side only (1.2 fF from latch_n to clk_b, 2 fF from latch_n to set_b),
+the tail and clk_b tracks ran beside one net of each pair, and stubs
+0.6 um shorter on one side left mid_p and mid_n 0.37 fF apart on tail.
+The left half is now mirrored, the pair tracks are shielded by vss on
+their outer side and span symmetrically, and devices on other nets sit
+beyond the pair tracks. The built-in offset fell to -0.26 and -0.06 mV.
+
+34. Comparator offset at 0.3 V common mode
+------------------------------------------
+
+With a switch tail the PMOS pair runs in strong inversion at 0.3 V common
+mode, and the latch PMOS offsets referred to the input barely fall with a
+larger pair: 30 samples at tt on the schematic gave 3.83 mV before and
+4.74 mV after, against 1.46 and 1.30 mV at 0.7 V. A current-limited tail
+collapsed the pair's drain voltage and was worse. In the loop det and ref
+sit near 0.5 V, where the trip samples show the comparator's share cut
+from 6.3 to 2.2 mV at tt.

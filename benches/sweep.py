@@ -7,7 +7,8 @@ import sys
 
 sys.path.insert(0, os.getcwd())
 from osc import measure, model, spice  # noqa: E402
-from osc.model_runs import TARGET_AMP, frequency_part, loss_part, tank_runs  # noqa: E402
+from osc.model_runs import (FINE_STEP, FIT_FROM, FIT_SPAN, TARGET_AMP, frequency_part,  # noqa: E402
+                             loss_part, tank_runs)
 
 BANK_CODES = [0, 4, 8, 12, 16, 20, 24, 28, 31]
 TAIL_CODES = list(range(0, 32, 2))
@@ -18,10 +19,11 @@ def main():
     fit = frequency_part(folder, header, netlist)
     bank, code = fit["bank"], fit["fit_code"]
 
-    # frequency against bank code at the fit's tail code
+    # frequency against bank code at the fit's tail code, at the fit's step
     bank_freq = []
     for other in BANK_CODES:
-        (freq, _), = tank_runs(folder, header, netlist, other, [code])
+        (freq, _), = tank_runs(folder, header, netlist, other, [code], FINE_STEP, FIT_SPAN,
+                               FIT_FROM, TARGET_AMP)
         bank_freq.append(freq)
 
     # amplitude against tail code at the picked bank code

@@ -9,10 +9,10 @@ near weak inversion from a 5-bit tail DAC. A 5-bit switched-MIM bank sets
 the frequency. After each reset, a successive-approximation search sets the
 lowest tail code at which the peak detector and comparator see the amplitude
 target, then switches them off and stops its own clock. A common-source
-buffer drives the mixer's 50 fF inputs. The core, tail DAC and bank are
-drawn, and their figures come from the extracted layouts; the detector,
-comparator, buffer and logic boundary are schematics with estimated wire
-loads. Each table names the run that made it.
+buffer drives the mixer's 50 fF inputs. The six analog blocks are drawn,
+and their figures come from the extracted layouts; the top level's wiring
+between blocks and the logic boundary of kit cells are schematics with
+estimated wire loads. Each table names the run that made it.
 
 2. Pins
 -------
@@ -68,31 +68,35 @@ tt, and the mismatch of section 6 comes on top of it.
 ------------------
 
 The table gives the figures of the bench ``whole`` at each corner, at the
-bank code that the model's frequency part picks in the same run, on the
-extracted core, DAC and bank (transistors), from the ``.ci/run`` on a
-clean clone of revision 3ca40f9 with HOME empty. The amplitude, LO and
-power are read 220 to 320 ns after the wake-up, when the wake-up's
-overshoot of about 18 % has decayed.
+bank code that the model's frequency part picks in the same run, on the six
+extracted blocks (transistors), from the ``.ci/run`` on a clean clone of
+revision 9ba9dbc with HOME empty. The amplitude, LO and power are read 220
+to 320 ns after the wake-up, when the wake-up's overshoot of about 18 % has
+decayed.
 
 =============================  ==============  ========  ========  ========
 Figure                         Limit           tt        ss_cold   ff_hot
 =============================  ==============  ========  ========  ========
 Bank code (model)                              16        10        23
-Frequency, model (MHz)                         1500.2    1501.6    1498.8
-Frequency (MHz)                1491 to 1509    1499.1    1501.2    1498.8
-Differential amplitude (mV)    160 to 240      193.7     189.6     208.4
-Start-up from 1 mV (ns)        at most 200     17.7      18.3      16.4
+Frequency, model (MHz)                         1501.0    1502.4    1499.6
+Frequency (MHz)                1491 to 1509    1500.3    1502.4    1499.9
+Frequency at 5 ps (MHz)                        1500.1    1502.2    1499.7
+Frequency at 20 ps (MHz)                       1495.7    1497.7    1495.4
+Differential amplitude (mV)    160 to 240      192.2     188.2     206.7
+Start-up from 1 mV (ns)        at most 200     17.7      18.4      17.1
 Settle (reference cycles)      at most 40      18        18        18
 Tail code                                      8         4         14
-Power after calibration (uW)   at most 500     306.5     (239.4)   (396.6)
-LO differential peak (mV)      at least 150    191.6     187.0     200.1
+Power after calibration (uW)   at most 500     306.4     (239.2)   (396.6)
+LO differential peak (mV)      at least 150    194.2     189.3     203.2
 =============================  ==============  ========  ========  ========
 
 Power in parentheses lies outside its row, which holds at tt. The
-transient's 20 ps step reads an ideal 1.5 GHz LC 4.4 MHz low
-(benches/lc_step.sp). The model's fit run uses the same step, so the
-model predicts what ``whole`` reads, and the true frequencies lie about
-0.3 % above the table's.
+frequency is read on the settled tank at the calibrated tail code and the
+model's bank code, kicked to the amplitude that ``whole`` reached, over
+16 ns at a step of 2.5 ps. Halving the step from 5 ps moved it by 0.21 MHz
+at every corner (row frequency_halving, at most 0.3 MHz), and the 20 ps
+step of the whole run reads 4.5 to 4.7 MHz lower. The model fits its tank
+run at 5 ps.
 
 5. Model
 --------
@@ -116,33 +120,45 @@ buffer into 50 fF) from a kick. Its equations, per tank side, are
 The calibrated code is the lowest whose amplitude reaches 187.5 mV x 1.03,
 the loop's trip raised by the unloading when det_en falls. The amplitude
 is judged against the transistors 2 and 4 codes either side of the fit
-code. The table gives the bench's figures at each corner, from single
-``signoff sim`` runs of the working tree that became revision 3ca40f9; its
-CI run gave the same bank codes, frequencies and phase noise, and
-amplitude errors of 1.07, 1.83 and 0.67 %.
+code. The table gives the bench's figures at each corner, from the
+``.ci/run`` of revision 9ba9dbc, on the six extracted blocks.
 
 =================================  ========  ========  ========
 Figure                             tt        ss_cold   ff_hot
 =================================  ========  ========  ========
 Bank code                          16        10        23
-Predicted frequency (MHz)          1500.2    1501.6    1498.8
-Error over half a bank step        0.09      0.53      0.50
+Predicted frequency (MHz)          1501.0    1502.4    1499.6
+Error over half a bank step        0.37      0.77      0.18
 Fit tail code                      9         5         13
-Scale k                            1.317     1.350     1.287
-R_p a side (Ohm)                   921.2     1096.9    773.3
-Loaded Q                           9.78      11.63     8.22
+Scale k                            1.310     1.346     1.278
+R_p a side (Ohm)                   921.0     1096.4    773.3
+Loaded Q                           9.77      11.62     8.21
 Calibrated code, model             8         5         13
-Amplitude error, worst (%)         1.06      1.73      0.66
+Amplitude error, worst (%)         1.32      1.90      1.25
 Noise factor F                     2.14      2.39      2.04
-Phase noise at 1 MHz, estimate     -110.0    -111.5    -108.7
+Phase noise at 1 MHz, estimate     -109.9    -111.5    -108.6
 =================================  ========  ========  ========
+
+The model picks its bank code for the frequency read at 5 ps. Against
+the 2.5 ps reading of ``whole`` at the same code it is 0.7 MHz high at
+tt, equal at ss_cold and 0.4 MHz low at ff_hot. Fitted at the old 20 ps
+step, it picked codes 16, 10 and 23 on the schematic detector and buffer
+(CI run of revision 3ca40f9). Fitted at 5 ps, the same blocks gave 17, 11
+and 24, and the eight crossings one code more at six of them (ss_cold_bcs
+26, tt_cold_bcs 25, ff_cold_bcs 24, ff_hot_low 23, tt_core_high and
+tt_core_low 17) and the same at ff_hot_wcs (9) and ss_hot_wcs (10), in
+single ``signoff sim`` runs of the working tree that became revision
+fa200d1. The drawn detector and buffer load the tank differently from the
+estimates they replace, and the picks at the corners are 16, 10 and 23
+again.
 
 The phase noise is an estimate in every table and plot: ngspice has no
 periodic noise analysis, and F comes from .noise of the tank with the pair
 biased at its DC point, which misses the noise folded by the pair's
 switching. It meets the -102 dBc/Hz row and the -107 dBc/Hz stretch at
-every corner. A run of the bench ``sweep`` (``make sweep``) checked the
-model's frequency against tank runs at nine bank codes per corner, within
+every corner. A run of the bench ``sweep`` (``make sweep``, working tree of
+revision 3ca40f9, fitted at 20 ps, not run again) checked the model's
+frequency against tank runs at nine bank codes per corner, within
 1.3 MHz near the picked codes and 3.4 MHz at code 0. At ff_hot, code 5
 lies just above start-up (41 mV on transistors, 34 mV in the model); it
 is outside the codes judged there.
@@ -150,24 +166,47 @@ is outside the codes judged there.
 6. Mismatch
 -----------
 
-The calibrated amplitude's spread is judged twice at tt, from the same CI
-run. The trip bench (tail DAC for nbias, detector and comparator on a
-driven tank) gives a trip sigma of 8.36 mV over 30 fixed-seed samples, and
-a mean plus and minus 3 sigma of 161.5 to 211.6 mV (the same in the CI
-run of revision 3ca40f9). Six samples of ``whole`` there give 193.0 to
-211.0 mV with a sample sigma of 8.29 mV; they settle on codes 8 and 9,
-one step of about 8.8 % apart. Both exceed their
-aims (6.8 mV of trip, 7 mV of amplitude) and stay open. A fit of the trip's
-samples gives 6.3 mV of its sigma from the comparator's offset, 3.1 mV
-from the threshold and 4.6 mV from the followers, replica and sinks, each
-an offset divided by the detector's gain of 0.27.
+The calibrated amplitude's spread is judged by the trip bench (tail DAC
+for nbias, detector and comparator, all extracted, on a driven tank) at 30
+fixed-seed samples at each corner, and by six samples of ``whole`` at tt.
+The table gives the figures of the ``.ci/run`` of revision 9ba9dbc. The
+3-sigma range is the mean plus and minus three sample sigmas.
+
+===============================  ==============  ========  ========  ========
+Figure                           Limit           tt        ss_cold   ff_hot
+===============================  ==============  ========  ========  ========
+Trip, nominal (mV)               185 to 190      186.5     180.9     192.1
+Trip, mean of 30 samples (mV)                    186.6     180.3     192.0
+Trip sigma (mV)                  at most 6.8     4.91      4.60      5.57
+Trip, 3-sigma range (mV)         155.3 to 213.8  171.9     166.5     175.3
+                                                 to 201.4  to 194.1  to 208.7
+===============================  ==============  ========  ========  ========
+
+The sigma row is held at tt and ss_cold, and the 3-sigma row at every
+corner, because the plan put the detector's own share at ff_hot near
+6.8 mV; the fit below gives 4.6 mV there. A fit of the samples on
+the comparator's offset at the trip and on the threshold gives, at tt,
+2.2 mV of the trip's sigma from the comparator (offset sigma 0.85 mV at a
+detector gain of 0.39), 3.6 mV from the threshold and 2.9 mV from the
+followers, replica and sinks; at ss_cold 1.2, 3.7 and 2.7 mV, and at
+ff_hot 3.7, 3.4 and 3.1 mV. Before the
+comparator's pair and latch PMOS were enlarged the same fit at ff_hot gave
+8.5, 3.0 and 5.2 mV of a 10.24 mV sigma. The kit draws its absolute length
+and width mismatch once for each device, and the extracted netlists hold
+one device a finger, so multi-finger devices average that term. The
+comparator's offset sigma at 0.7 V common mode reads 0.74 mV on its
+extracted layout and 1.30 mV on its schematic (30 samples at tt), and the
+extracted figures above are the lower of the two views. Six samples of
+``whole`` at tt give 191.3 to 208.8 mV with a sample sigma of 6.64 mV,
+within the 7 mV aim; five settle on code 8 and one on code 9.
 
 7. Crossings
 ------------
 
 Every bench ran once at eight crossings of the specification's ranges, on
-the extracted core, DAC and bank (doc/crossings.rst, run of ``make
-crossings`` at revision 896c5a9), with ``whole`` at the bank code that the
+the extracted core, DAC and bank with the detector, comparator and buffer
+still schematics and the model fitted at 20 ps (doc/crossings.rst, run of
+``make crossings`` at revision 896c5a9, not run again since), with ``whole`` at the bank code that the
 model picked in the same run. The frequency lay from 1497.4 to 1501.3 MHz
 at the model's codes 9 to 25, inside the row's 1491 to 1509 MHz at every
 crossing; the model's frequency differed from the transistors' by 0.1 to
@@ -189,10 +228,12 @@ calibrated 192.4 mV.
 8. Block figures
 ----------------
 
-The block benches gave the figures below in the same CI run. The
-detector's trip is given at the corner's own temperature, and the trip
-bench's at its drive into a loaded tank. The amplitude step is read by
-bench ``step`` below the code that a search against 187.5 mV settles on.
+The block benches gave the figures below in the ``.ci/run`` of revision
+9ba9dbc, every block extracted. The detector's trip is given at the
+corner's own temperature, and the trip bench's at its drive into a loaded
+tank. The amplitude step is read by bench ``step`` below the code that a
+search against 187.5 mV settles on. The buffer's bench takes nbias from
+the tail DAC.
 
 =================================  ========  ========  ========
 Figure                             tt        ss_cold   ff_hot
@@ -203,19 +244,24 @@ DAC current, code 31 (uA)          328.6     310.8     344.2
 Largest DAC step (%)               8.46      8.44      8.47
 Bank, code 31 (fF a side)          785.5     853.2     717.8
 Largest bank step (fF)             8.21      9.19      7.24
-Buffer gain at 1.5 GHz             0.985     0.975     0.983
-Buffer current rise (%)            0.77      2.31      0.52
-Detector trip, sine bench (mV)     180.6     175.0     183.6
-Loop trip, trip bench (mV)         188.7     181.3     188.2
-Unloading when det_en falls (%)    1.90      1.96      2.01
-Amplitude step, bench step (%)     8.82      8.97      8.64
-Detector tank load (fF)            82.3      82.8      83.1
-Comparator delay at 1 mV (ps)      1036      3621      749
+Buffer gain at 1.5 GHz             1.034     1.039     1.023
+Buffer current rise (%)            0.74      2.57      0.49
+Detector trip, sine bench (mV)     180.5     174.6     184.2
+Loop trip, trip bench (mV)         186.5     180.9     192.1
+Unloading when det_en falls (%)    2.09      2.08      2.05
+Amplitude step, bench step (%)     8.89      8.99      7.77
+Detector tank load (fF)            84.9      85.5      85.7
+Comparator delay at 0.1 mV (ns)    3.2       21.9      2.3
 =================================  ========  ========  ========
 
-The detector's trip moves from 179.6 to 180.7 mV over -20 to 85 C at tt.
+The detector's trip moves from 179.5 to 180.7 mV over -20 to 85 C at tt.
 The loop's trip is low at ss_cold because the threshold current falls with
-the drain voltage of its PMOS source at vddh of 1.08 V.
+the drain voltage of its PMOS source at vddh of 1.08 V, and high at ff_hot
+because the larger comparator's offset at the trip is about -3 mV. The
+comparator decides 0.1 mV late at ss_cold because part of the previous
+decision's kick is still on its inputs. The buffer's gain at 85 C with
+slow passives and 0.72/1.08 V, its weakest crossing, is 0.862 (row
+buffer_gain_hot_slow).
 
 9. Layout
 ---------
@@ -224,15 +270,28 @@ The drawn blocks are shown below, made by doc/plot_layout.py from the GDS
 that ``make layout`` writes. The core is an ABB-AAB row of 10 um fingers
 with end dummies, the DAC an array of 132 units of 1 x 2 um, common-centroid
 by bit with the iref diode at its centre, and the bank a column of unit
-MIMs of 2.68 um mirrored about the tank's axis with each bit's switch beside it.
+MIMs of 2.68 um mirrored about the tank's axis with each bit's switch beside
+it. The detector's followers and replica share one common-centroid strip
+(P N R R N P N P R R P N) with end dummies, its nbias copies one
+interdigitated strip, and R_th eight rsil rows with a dummy at each end.
+The comparator's input pair is a quad of two halves a side, placed
+diagonally, with the kickback dummies beside it and the two halves of the
+latch mirrored about the axis. The buffer's halves are mirrored about the
+tank's axis, with rsil loads in five segments and end dummies. Each block
+passes the kit's DRC and LVS in its own configuration. Size and wiring
+capacitance are from those runs in the ``.ci/run`` of revision 9ba9dbc;
+MOS counts the devices of the extracted netlist, a finger each.
 
-==============  ==============  ==========  ==================
-Block           Size (um)       MOS         Wiring (fF)
-==============  ==============  ==========  ==================
-osc_core        22.9 x 18.3     20          90.8
-osc_tail_dac    64.1 x 65.3     163         530.3
-osc_cap_bank    18.4 x 133.2    25          241.6
-==============  ==============  ==========  ==================
+=================  ==============  ==========  ==================
+Block              Size (um)       MOS         Wiring (fF)
+=================  ==============  ==========  ==================
+osc_core           22.9 x 18.3     20          90.8
+osc_tail_dac       64.1 x 65.3     163         530.3
+osc_cap_bank       18.4 x 133.2    25          241.6
+osc_peak_detector  73.2 x 99.0     99          447.4
+osc_comparator     93.6 x 31.6     111         513.2
+osc_buffer         69.1 x 40.0     64          174.7
+=================  ==============  ==========  ==================
 
 .. image:: plots/layout.png
 
@@ -262,7 +321,9 @@ tank's 1/f^2 region does; the -102 dBc/Hz row is dashed.
 
 .. image:: plots/phase_noise.png
 
-The plots are made by doc/plots.py from the tt run of ``whole`` (waveform
-file) and the ``model`` and ``sweep`` runs at the three corners described
-above, all single ``signoff sim`` runs of the working tree that became
-this landing, on the extracted blocks.
+The plots other than the layout are made by doc/plots.py from the tt run
+of ``whole`` (waveform file) and the ``model`` and ``sweep`` runs at the
+three corners, single ``signoff sim`` runs of the working tree that became
+revision 3ca40f9, with the detector, comparator and buffer still
+schematics and the model fitted at the 20 ps step. They were not made
+again for the drawn blocks.

@@ -297,9 +297,12 @@ reset. Each case below stands with its fix and the run that covers it.
        and latch PMOS are larger. A fit of 30 samples at ff_hot before the
        change gave 8.5 mV from the comparator's offset (sigma 2.12 mV at a
        detector gain of 0.249), 3.0 mV from the threshold and 5.2 mV from
-       the followers, replica and sinks.
+       the followers, replica and sinks. In the CI run of revision 9ba9dbc
+       the sigma read 4.91, 4.60 and 5.57 mV at tt, ss_cold and ff_hot, and
+       the 3-sigma range 166.5 to 208.7 mV over the three corners.
      - rows loop_trip_3sigma at tt, ss_cold and ff_hot and loop_trip_sigma
-       at tt and ss_cold (30 samples each).
+       at tt and ss_cold (30 samples each), met; the nominal trip (row
+       loop_trip) is open at ss_cold and ff_hot.
    * - R21
      - The comparator's 10 ns delay row rejected the larger input pair,
        although the comparator may decide through its clock's high phase.
@@ -307,7 +310,9 @@ reset. Each case below stands with its fix and the run that covers it.
      - Delay at most 15 ns at 0.1 mV at every corner, derived from the
        25 ns high phase, a 40 % duty cycle and 5 ns for metastability. The
        input pair is a quad of 40/0.5 um halves (40 um2 a side) and the
-       latch PMOS 8/0.5 um.
+       latch PMOS 8/0.5 um. It decides 0.1 mV in 21.9 ns at ss_cold on its
+       extracted layout, inside the high phase but over the row, which
+       stays open (design failure 32).
      - block bench ``comparator`` (rows comparator_positive,
        comparator_negative and comparator_delay) in the main
        configuration and in signoff/osc_comparator.toml; the trip rows.
@@ -406,3 +411,14 @@ function.
      - The unit is 1 x 2 um, whose 2 um2 set the iref diode's matching,
        because a larger unit slowed nbias (design failure 12). Dummies
        stand only at the row ends.
+   * - osc_peak_detector
+     - R_th is eight rsil segments of 56.37 um in series, drawn as rows
+       with a dummy at each end, because one 460 um resistor does not fit
+       the block; the segment length makes up for the contacts (design
+       failure 28).
+   * - osc_comparator
+     - The input pair and its dummies are four devices a side of 40/0.5 um
+       in halves, placed as a quad, and the tail is split in two, so that
+       the drawn halves match the schematic in LVS.
+   * - osc_buffer
+     - Each rsil load is five segments in series with end dummies.

@@ -8,10 +8,11 @@ a 5-bit switched-MIM bank sets the frequency, and at each reset a
 successive-approximation search in SystemVerilog sets the lowest tail code
 at which a replica-referenced peak detector and a StrongARM comparator see
 the amplitude target. The detector and comparator are switched off after
-the search. A common-source buffer drives the mixer's 50 fF inputs. The
-core, tail DAC and capacitor bank are drawn by klayout.db scripts from the
-kit's PCells, pass the kit's DRC and LVS, and are simulated from their
-extracted netlists.
+the search. A common-source buffer drives the mixer's 50 fF inputs. All six
+analog blocks are drawn by klayout.db scripts from the kit's PCells, pass
+the kit's DRC and LVS, and are simulated from their extracted netlists.
+The top level's wiring between blocks and the kit cells at the logic
+boundary are still schematics.
 
 ```
             vdd (0.8 V)                                   vddh (1.2 V)
@@ -28,64 +29,80 @@ extracted netlists.
 ## Results
 
 The table gives the specification's rows and the project's main rows at
-each corner, on the extracted core, DAC and bank and the schematics of the
-detector, comparator, buffer and logic boundary, from the `.ci/run` on a
-clean clone of revision 3ca40f9 with HOME empty (exit 0, 1321 s). The
-`.ci/run` of revisions d7a7328 and e596c2d, each on a clean clone with
-HOME empty, gave the same figures in this table (exit 0, 1204 s and
-1241 s). The bank code is the model's pick in each run. The rows
-phase_noise, model_agreement and model_frequency come from the model
-bench, whose parameters come from block and tank runs on the same
-netlists at the same corner; the others from transistor runs.
+each corner, on the six extracted analog blocks and the schematics of the
+top level's wiring and the logic boundary, from the `.ci/run` on a clean
+clone of revision 9ba9dbc with HOME empty (exit 0, 5202 s). The bank
+code is the model's pick in each run. The rows phase_noise,
+model_agreement and model_frequency come from the model bench, whose
+parameters come from block and tank runs on the same netlists at the same
+corner; the others from transistor runs.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| frequency (MHz) | 1491 to 1509 | 1499.1 | 1501.2 | 1498.8 | met |
+| frequency (MHz, at 2.5 ps) | 1491 to 1509 | 1500.3 | 1502.4 | 1499.9 | met |
+| frequency_halving (MHz, 5 to 2.5 ps) | at most 0.3 | 0.210 | 0.212 | 0.209 | met |
+| frequency at the 20 ps step of whole (MHz) | | 1495.7 | 1497.7 | 1495.4 | |
 | bank code (model) | | 16 | 10 | 23 | |
-| startup (ns) | at most 200 | 17.7 | 18.3 | 16.4 | met |
-| amplitude (mV) | 160 to 240 | 193.7 | 189.6 | 208.4 | met |
-| amplitude_mismatch (mV, 6 samples at tt) | 160 to 240 | 193.0 to 211.0, sigma 8.3 | | | met |
+| startup (ns) | at most 200 | 17.7 | 18.4 | 17.1 | met |
+| amplitude (mV) | 160 to 240 | 192.2 | 188.2 | 206.7 | met |
+| amplitude_mismatch (mV, 6 samples at tt) | 160 to 240 | 191.3 to 208.8, sigma 6.64 | | | met |
 | settle (cycles) | at most 40 | 18 | 18 | 18 | met |
-| power (uW) | at most 500 at tt | 306.5 | (239.4) | (396.6) | met |
-| lo_typical, lo (mV) | at least 150 | 191.6 | 187.0 | 200.1 | met |
-| phase_noise (dBc/Hz, estimate) | at most -102 | -110.0 | -111.5 | -108.7 | met |
-| phase_noise_stretch (estimate) | at most -107 | -110.0 | -111.5 | -108.7 | met, gates nothing |
-| model_agreement (%) | at most 10 | 1.07 | 1.83 | 0.67 | met |
-| model_frequency (error over half a step) | at most 1 | 0.09 | 0.53 | 0.50 | met |
-| loop_trip (mV) | 185 to 190 | 188.7 | 181.3 | 188.2 | missed at ss_cold, pending |
-| loop_trip_sigma (mV, 30 samples at tt) | at most 6.8 | 8.36 | | | missed, pending |
-| loop_trip_3sigma (mV) | 155.3 to 213.8 | 161.5 to 211.6 | | | met |
-| amplitude_step (%) | at most 9 | 8.82 | 8.97 | 8.64 | met |
+| power (uW) | at most 500 at tt | 306.4 | (239.2) | (396.6) | met |
+| lo_typical, lo (mV) | at least 150 | 194.2 | 189.3 | 203.2 | met |
+| phase_noise (dBc/Hz, estimate) | at most -102 | -109.9 | -111.5 | -108.6 | met |
+| phase_noise_stretch (estimate) | at most -107 | -109.9 | -111.5 | -108.6 | met, gates nothing |
+| model_agreement (%) | at most 10 | 1.32 | 1.90 | 1.25 | met |
+| model_frequency (error over half a step) | at most 1 | 0.37 | 0.77 | 0.18 | met |
+| loop_trip (mV) | 185 to 190 | 186.5 | 180.9 | 192.1 | missed at ss_cold and ff_hot, pending |
+| loop_trip_sigma (mV, 30 samples) | at most 6.8 | 4.91 | 4.60 | | met |
+| loop_trip_3sigma (mV, 30 samples) | 155.3 to 213.8 | 171.9 to 201.4 | 166.5 to 194.1 | 175.3 to 208.7 | met |
+| comparator_delay (ns at 0.1 mV) | at most 15 | 3.2 | 21.9 | 2.3 | missed at ss_cold, pending |
+| amplitude_step (%) | at most 9 | 8.89 | 8.99 | 7.77 | met |
 | logic_bench, logic_reset | 0 failures, 0 unknown | 0, 0 | | | met |
 | flow_violations, flow_slack_slow, flow_slack_fast | 0, at least 0 ns | 0, 0.390 ns, 0.137 ns | | | met |
 
-Power in parentheses is outside the row, which holds at tt only. The
-drawn blocks pass the kit's DRC and LVS in their own configurations
-(signoff/osc_core.toml, osc_tail_dac.toml and osc_cap_bank.toml, SIGNOFF
-PASS), and the project's kit-rule script finds no LU.b or wide-line spacing
-fault in them. The crossings of the ranges are recorded in
-doc/crossings.rst (make crossings at revision 896c5a9), and
-signoff/crossings.toml keeps the code-range and amplitude-step rows at
-eight crossings; code 0 is above the trip at the three cold crossings with
-fast passives and stays on the pending list. At the crossings ``whole``
-ran at the model's bank code, from 1497.4 to 1501.3 MHz, with the model's
-frequency within 1.9 MHz of the transistors'. The transient's 20 ps step reads an ideal 1.5 GHz LC
-4.4 MHz low (benches/lc_step.sp); the model's fit run takes the same step.
+Power in parentheses is outside the row, which holds at tt only. The six
+drawn blocks pass the kit's DRC and LVS and are extracted in their own
+configurations (signoff/osc_core.toml, osc_tail_dac.toml,
+osc_cap_bank.toml, osc_peak_detector.toml, osc_comparator.toml and
+osc_buffer.toml). Each gives SIGNOFF PASS but the comparator's, which is
+OPEN on its delay row. The project's kit-rule script finds no LU.b or
+wide-line spacing fault in them. The frequency row reads the settled tank
+at the calibrated codes at 2.5 ps, and the 20 ps step of the whole run
+reads 4.5 to 4.7 MHz lower. The crossings of the ranges are recorded in
+doc/crossings.rst (make crossings at revision 896c5a9, before the
+detector, comparator and buffer were drawn), and signoff/crossings.toml
+keeps the code-range and amplitude-step rows at eight crossings and the
+buffer's gain at 85 C with slow passives and low supplies (0.862 on the
+extracted buffer). Code 0 is above the trip at the three cold crossings
+with fast passives and stays on the pending list. At that hot crossing
+``whole`` gave an LO of 161.0 mV with the drawn buffer (signoff sim at
+revision 9e065dd, detector and comparator still schematics).
 
-The `.ci/run` of revision 3ca40f9 took 1321 s (22.0 min) on 8 cores,
-within the 30 min aim, with one other sign-off run beside it at low
-priority; those of revisions d7a7328 and e596c2d took 1204 s (20.1 min)
-and 1241 s (20.7 min) with nothing beside them. A `whole` run with its model part took 396 s of user CPU at
-ss_cold (signoff sim at revision ebe3949), inside the plan's 7 min; its
-deck alone took about 375 s, over the 6 min aim (listed as whole_time). Summed from the run folders' times in that CI run, where
-the configurations run side by side and share the cores, the runs took
-these minutes: the main configuration's nine `whole` runs 105.6, its 33
-trip runs 20.7, its other benches 21.5 and its three faults 1.5; the
-crossings' range and step runs 52.5; the three drawn blocks 1.8.
+The `.ci/run` of revision 9ba9dbc took 5202 s (86.7 min) on 8 cores, far
+over the 30 min aim (listed as ci_time); a design run of two ngspice
+processes ran beside it for its first 20 minutes. Every configuration
+passed or was OPEN with only pending rows failing: the main configuration
+49 of 51 spec items (loop_trip and comparator_delay open), faults 4 of 4,
+lock passed; crossings OPEN (code0_below_trip); osc_comparator OPEN
+(comparator_delay); osc_core, osc_tail_dac, osc_cap_bank,
+osc_peak_detector and osc_buffer PASS. Summed from the run folders' wall
+times, where the configurations run side by side and share the cores, the
+runs took these minutes: the main configuration's nine `whole` runs 341.7,
+its 93 trip runs 189.8, its other benches 84.7 and its four faults 7.8;
+the crossings' range, step and buffer runs 213.8; the six drawn blocks'
+own configurations 152.8. A `whole` run with its model part and fine-step
+window took 971 s of CPU at tt with the detector and buffer extracted and
+the comparator still a schematic (signoff sim at revision 0ae2b36), over
+the plan's 7 min (listed as whole_time): the run has the same 79,840 time
+points as before, and each step costs about twice as much. Revisions after
+9ba9dbc change the docs, the layout plot, the pending reasons, a design
+bench that no row runs (comparator_offset) and benches/sweep.py (frequency
+points at the fit's step, not run); CI was not run on them.
 
-The datasheet (doc/datasheet.rst) holds the block rows at each corner, the pins, the
-layout and the plots. Open items are listed in signoff/pending, which CI
-prints.
+The datasheet (doc/datasheet.rst) holds the block rows at each corner, the
+pins, the layout and the plots. Open items are listed in signoff/pending,
+which CI prints.
 
 ## Commands
 
@@ -136,7 +153,7 @@ pending list.
 | Folder | Contents |
 |---|---|
 | ip/ | one subcircuit a file: the six leaf blocks, the inductor model, the logic boundary and the top level; write_dac.py and write_bank.py type out the DAC and bank unit arrays |
-| layout/ | one klayout.db script for each drawn block, and the project's own kit-rule script (LU.b and wide-line spacing) |
+| layout/ | one klayout.db script for each of the six drawn blocks, and the project's own kit-rule script (LU.b and wide-line spacing) |
 | logic/ | the search in synthesisable SystemVerilog and its co-simulation wrapper |
 | benches/ | ngspice decks, one per block, the trip, range, step and tuning benches, the whole circuit with its command (whole.py), the model's decks and its command benches (model.py, sweep.py, drift.py), the logic bench and its generated model table, and lc_step.sp, the time-step error on an ideal LC (run by hand) |
 | osc/ | measurement code (zero crossings, envelopes, start-up, settle cycles, power), the model's equations (model.py), its block runs (model_runs.py) and the deck runner (spice.py) |

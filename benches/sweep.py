@@ -7,8 +7,8 @@ import sys
 
 sys.path.insert(0, os.getcwd())
 from osc import measure, model, spice  # noqa: E402
-from osc.model_runs import (FINE_STEP, FIT_FROM, FIT_SPAN, TARGET_AMP, frequency_part,  # noqa: E402
-                             loss_part, tank_runs)
+from osc.model_runs import (TARGET_AMP, fit_run, frequency_part, loss_part,  # noqa: E402
+                             tank_runs)
 
 BANK_CODES = [0, 4, 8, 12, 16, 20, 24, 28, 31]
 TAIL_CODES = list(range(0, 32, 2))
@@ -22,8 +22,7 @@ def main():
     # frequency against bank code at the fit's tail code, at the fit's step
     bank_freq = []
     for other in BANK_CODES:
-        (freq, _), = tank_runs(folder, header, netlist, other, [code], FINE_STEP, FIT_SPAN,
-                               FIT_FROM, TARGET_AMP)
+        freq, _ = fit_run(folder, header, netlist, other, code)
         bank_freq.append(freq)
 
     # amplitude against tail code at the picked bank code

@@ -21,8 +21,9 @@ PRIOR_SCALE = 1.3
 LOSS_FREQS = np.linspace(1.2e9, 1.9e9, 71)
 
 # Tank runs. The trapezoidal rule reads an LC low by about (w h)^2 / 12, so
-# amplitude runs take 20 ps and frequency runs 5 ps, where halving the step
-# moves the tank's frequency by about 0.2 MHz (whole prints both readings).
+# the amplitude checks take 20 ps and every run whose frequency is used takes
+# 5 ps, where halving the step moves the tank's frequency by about 0.2 MHz
+# (whole prints both readings).
 # The fine runs are short, because a kick near the final amplitude leaves
 # the frequency within 0.02 MHz of its settled value after 4 ns.
 COARSE_STEP = 20e-12
@@ -88,6 +89,13 @@ def tank_runs(folder, header, netlist, bank, codes, step=COARSE_STEP, span=TANK_
     return results
 
 
+def fit_run(folder, header, netlist, bank, code):
+    """Frequency and amplitude of one tank run at the fine step, kicked to the target."""
+    (freq, amp), = tank_runs(folder, header, netlist, bank, [code], FINE_STEP, FIT_SPAN,
+                             FIT_FROM, TARGET_AMP)
+    return freq, amp
+
+
 def tank_loss(blocks, freq):
     """R_diff of the fit bank's tank at freq, from the AC run's grid."""
     freqs = blocks["loss_freqs"]
@@ -107,8 +115,7 @@ def frequency_part(folder, header, netlist):
     prior = [model.amplitude(i, r_side, v, PRIOR_SCALE)
              for i, v in zip(blocks["currents"], blocks["v_slope"])]
     fit_code = model.calibrated_code(prior, TARGET_AMP)
-    (fit_freq, fit_amp), = tank_runs(folder, header, netlist, FIT_BANK, [fit_code], FINE_STEP,
-                                     FIT_SPAN, FIT_FROM, TARGET_AMP)
+    fit_freq, fit_amp = fit_run(folder, header, netlist, FIT_BANK, fit_code)
 
     c_fixed = model.fit_fixed_capacitance(fit_freq, blocks["inductance"], FIT_BANK,
                                           blocks["c_bank0"], blocks["c_bits"])

@@ -98,15 +98,26 @@ $(BUILD)/crossings/%.txt: logic layout
 # Tests
 # ----------------------------------------------------------------------------
 # The configurations run side by side, and each log is printed when all
-# have ended.
+# have ended. The main configuration, whose whole runs and trip samples are
+# the longest, runs at normal priority; the others run under nice, so they
+# fill the cores it leaves idle rather than stretch its last runs. Each log
+# ends with its configuration's CPU time, its simulators' included, and its
+# wall time, for the core-minute budget in the README.
 CONFIGS = $(filter-out %.limits.toml %.inc.toml,$(wildcard signoff/*.toml))
+MAIN_CONFIG = signoff/oscillator.toml
 
 test: logic layout
 	$(PYTHON) -m pytest -q
 	mkdir -p $(BUILD)/logs
 	status=0; pids=""; \
 	for config in $(CONFIGS); do \
-	  signoff run $$config > $(BUILD)/logs/$$(basename $$config .toml).log 2>&1 & \
+	  log=$(BUILD)/logs/$$(basename $$config .toml).log; \
+	  priority=10; [ $$config = $(MAIN_CONFIG) ] && priority=0; \
+	  ( start=$$(date +%s); \
+	    nice -n $$priority /usr/bin/time -f "cpu time %U s user, %S s system" -o $$log.cpu \
+	      signoff run $$config > $$log 2>&1; rc=$$?; \
+	    cat $$log.cpu >> $$log; \
+	    echo "wall time $$(( $$(date +%s) - start )) s" >> $$log; exit $$rc ) & \
 	  pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \

@@ -25,14 +25,22 @@ Xgate    clk  clock_in  vddh_logic  vddh_logic  0  sg13g2_lgcp_1
 * ----------------------------------------------------------------------------
 * Inputs, detector source impedance
 * ----------------------------------------------------------------------------
+* det and ref each sit on an 18 x 18 um cmim hold capacitor with about 25 fF
+* of wiring, and the followers or the replica restore them through their
+* output resistance at the trip: a 1 uA step into det and ref of the
+* extracted detector, driven at 178 mV, reads 4.2 to 4.4 kOhm at
+* ss_cold and -20 C, 4.7 to 4.8 kOhm at tt and 5.4 kOhm at ff_hot and 85 C.
+* The sources here are 5.5 kOhm and the detector's own capacitor.
 * The sign flips 20 ns after the second and fourth rising edges, which leaves
 * more than 10 time constants to settle before the next decision.
 Vinp     inp_source  0    pwl(0 {pos} 80n {pos} 81n {neg} 180n {neg} 181n {pos})
 Vinn     inn_source  0    pwl(0 {neg} 80n {neg} 81n {pos} 180n {pos} 181n {neg})
-Rinp     inp_source  inp  10k
-Rinn     inn_source  inn  10k
-Cinp     inp         0    200f
-Cinn     inn         0    200f
+Rinp     inp_source  inp  5.5k
+Rinn     inn_source  inn  5.5k
+XCinp    inp         0    cap_cmim  w=18u  l=18u
+XCinn    inn         0    cap_cmim  w=18u  l=18u
+CWinp    inp         0    25f
+CWinn    inn         0    25f
 
 * ----------------------------------------------------------------------------
 * Device under test and load

@@ -54,7 +54,11 @@ Xdetector    tank_p tank_n vdd_block det ref det_en nbias vddh_block 0  osc_peak
 Ccompare_det det  0  25f   $ comparator input estimate
 Ccompare_ref ref  0  25f   $ comparator input estimate
 
-.options method=gear reltol=1e-4
+.options method=trap reltol=1e-4
+
+* Trapezoidal steps of 40 ps read the trip within 0.07 mV of Gear at 10 ps
+* at all nine corners and temperatures (tt at 27 C: 180.59 mV at 40 ps,
+* 180.55 at 20 ps, 180.54 with Gear at 10 ps), in a third of the time.
 .save v(det) v(ref) v(tank_p) v(drive_p) i(Vcore_block) i(Vhigh_block)
 
 .control
@@ -96,7 +100,7 @@ while trial < 6
   end
   alterparam amplitude = $&value
   reset
-  tran 10p 100n 90n 10p
+  tran 40p 100n 90n 40p
   linearize v(det) v(ref) i(Vcore_block) i(Vhigh_block)
   let difference = mean(v(det)) - mean(v(ref))
   let current = -(mean(i(Vcore_block)) + mean(i(Vhigh_block))) * 1e6

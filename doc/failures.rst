@@ -380,3 +380,53 @@ larger pair: 30 samples at tt on the schematic gave 3.83 mV before and
 collapsed the pair's drain voltage and was worse. In the loop det and ref
 sit near 0.5 V, where the trip samples show the comparator's share cut
 from 6.3 to 2.2 mV at tt.
+
+35. Joined fingers for a faster netlist
+---------------------------------------
+
+Magic extracts a finger as a device, so the trip bench simulates about 400
+MOS devices and takes 100 s of CPU at tt. Parallel fingers joined into one
+instance with m, same nodes and capacitors, gave the same nominal figures
+(trip 186.501 mV both, unload 2.0930 against 2.0936 %) in 29 s. But the kit
+draws its absolute width and length deviations once an instance, so a group
+of m fingers shares one draw, and 30 trip samples at tt read a sigma of 7.8
+mV against 4.91 mV finger by finger. Joined with ng instead of m, the width
+deviation falls below the finger view's and the nominal moved (trip 187.3
+mV, unload 0.96 %), because the model treats fingers of one instance
+otherwise. Neither netlist reads the circuit as drawn, so the blocks stay
+simulated finger by finger and CI keeps the cost (see ci_time in
+signoff/pending).
+
+36. Other ways to a shorter CI
+------------------------------
+
+KLU as the linear solver made the trip bench slower (117 against 103 s),
+because the devices, not the matrix, take the time. A reltol of 1e-3 in the
+trip bench saved 29 % but moved the trip from 186.5 to 187.9 mV and the
+unload from 2.09 to 2.84 %. `whole` at a 40 ps step took 554 s against
+781 s for its deck and read the same amplitude (192.21 against 192.22 mV),
+LO within 0.25 mV and the same code, but a start-up 0.8 ns (4.6 %) longer,
+so it stays at 20 ps. The detector bench moved from Gear at 10 ps to the
+trapezoidal rule at 40 ps (36 s against 102 s, trip within 0.07 mV at all
+nine corners and temperatures), and the configurations other than the main
+one now run under nice.
+
+37. Comparator at 0.7 V common mode on a slow, cold corner
+----------------------------------------------------------
+
+The comparator bench fed its inputs through 10 kOhm and 200 fF, values
+from before the detector's hold capacitors grew to 0.49 pF. A 1 uA step
+into det and ref of the extracted detector, driven at 178 mV, reads 4.2 to
+4.4 kOhm at ss_cold, 4.7 to 4.8 kOhm at tt and 5.4 kOhm at ff_hot, so the
+bench now drives through 5.5 kOhm into the detector's own cmim and its
+wiring. The kick left on the inputs at the next edge fell from 212 to 21
+uV at ss_cold, and the comparator then showed that it does not fire at
+all at 0.7 V common mode there (0.72 V, 1.08 V, -20 C): its PMOS pair has
+about 0.35 V of gate drive, and at 1 mV and 0.1 mV the latch stays reset
+through the whole high phase. The old bench's kick had pushed it over, in
+21.9 ns. At the same corner it decides 1 mV right at 0.5, 0.6 and 0.65 V
+common mode, with at most 9.4 ns at 0.1 mV, and in the loop det sits near
+0.44 V there. At tt and ff_hot the delays are 3.2 and 2.3 ns. The rows
+comparator_negative and comparator_delay stay open at ss_cold until the
+comparator works to 0.7 V at 1.08 V (for instance with an NMOS pair beside
+the PMOS one).

@@ -4,6 +4,7 @@
 import os
 import re
 import sys
+import textwrap
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 
@@ -93,12 +94,15 @@ def main(folder, run_name):
         "Crossings",
         "=========",
         "",
-        "Every block bench and ``whole`` ran once at each crossing of the",
-        "specification's ranges below, on the extracted core, DAC and bank and",
-        "the schematics of the other blocks. The figures are from",
-        f"{run_name}, and this page is written from its logs by",
-        "doc/crossings.py. ``whole`` runs at the bank code that the model's",
-        "frequency part picks in the same run.",
+    ] + textwrap.wrap(
+        "Every block bench and ``whole`` ran once at each crossing of the "
+        "specification's ranges below, on the six extracted blocks. The figures are "
+        f"from {run_name}, and this page is written from its logs by doc/crossings.py. "
+        "``whole`` runs at the bank code that the model's frequency part picks in the "
+        "same run. signoff sim words a row of this configuration, whose kind is "
+        "models, as met or missed 'on the schematic'; the cells it simulated were "
+        "the extracted netlists of the six blocks (their run folders' cells.spice).",
+        72) + [
         "",
         "1. Crossings",
         "------------",

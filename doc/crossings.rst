@@ -2,11 +2,15 @@ Crossings
 =========
 
 Every block bench and ``whole`` ran once at each crossing of the
-specification's ranges below, on the extracted core, DAC and bank and
-the schematics of the other blocks. The figures are from
-the run of make crossings at revision 896c5a9, and this page is written from its logs by
+specification's ranges below, on the six extracted blocks. The figures
+are from the run of make crossings on revision 97bf41d with the detector
+bench of revision 3bdec7c, and the comparator bench of 3bdec7c run at
+each crossing by signoff sim, and this page is written from its logs by
 doc/crossings.py. ``whole`` runs at the bank code that the model's
-frequency part picks in the same run.
+frequency part picks in the same run. signoff sim words a row of this
+configuration, whose kind is models, as met or missed 'on the
+schematic'; the cells it simulated were the extracted netlists of the
+six blocks (their run folders' cells.spice).
 
 1. Crossings
 ------------
@@ -44,37 +48,37 @@ DAC current, code 31 (uA)              407.91        435.12        458.67       
 Largest DAC step (%)                   8.4276        8.4566        8.4747        8.4518        8.4706        8.4404        8.4344        8.4582      
 Largest bank step (fF)                 7.2463        7.2365        7.2303        7.2302        9.1867        9.2005        8.2096        8.2102      
 Bank Q, lowest                         136.83        96.737        76.636        126.73        98.939        99.746        94.797        131.74      
-Buffer gain                            0.84611       0.8669        0.90443       0.94825       1.0864        1.0246        0.9866        0.98092     
-Buffer current rise (%)                2.2138        0.89603       0.7427        0.68033       0.54056       1.8771        0.65955       0.93975     
-Detector trip, sine bench (mV)         175.4         180.34        182.92        180.96        183.43        177.53        172.4         183.4       
+Buffer gain                            1.0986        1.1427        1.1858        0.98572       0.92468       0.86177       1.0355        1.0305      
+Buffer current rise (%)                4.2428        0.75492       0.60044       0.6387        0.61495       1.2363        0.629         0.90611     
+Detector trip, sine bench (mV)         175.91        180.86        183.43        181.63        183.01        177.05        172.39        183.41      
 Comparator +1 mV right                 1             1             1             1             1             1             1             1           
-Comparator -1 mV right                 1             1             1             1             1             1             1             1           
-Comparator delay (ps)                  3620.5        1016.6        654.2         1140.4        749.2         2048.2        1609.5        816.9       
-Loop trip (mV)                         180.17        186.8         185.09        188.3         193           188.51        172.51        190.15      
-Amplitude at code 0 (mV)               192.17        197.05        205.22        0.002058      0.0022057     0.00095987    0.16433       0.063863    
+Comparator -1 mV right                 0             1             1             1             1             1             1             1           
+Comparator delay (ps)                  50000         3097.3        2262          3636.8        2325.3        8084.8        6234.1        2697.2      
+Loop trip (mV)                         178.38        183.87        189.38        188.57        197.55        190.25        174.69        193.15      
+Amplitude at code 0 (mV)               190.1         195.25        203.62        0.002286      0.0036876     0.00094882    0.13971       0.05195     
 Above target at code 0                 1             1             1             0             0             0             0             0           
 Above target at code 29                1             1             1             1             1             1             1             1           
-Step bench: settled code               0             0             0             14            23            24            8             8           
-Step bench: amplitude step (%)         11.354        11.698        11.671        7.4318        5.5171        4.793         8.6823        9.069       
-Tuning bench, tail code 14: bank code  24            24            23            20            6             7             15            14          
-Tuning bench: frequency (MHz)          1501.5        1498.4        1498.8        1498.6        1498.1        1497.4        1497.5        1501.8      
-Tuning bench: error over half a step   0.61204       0.65155       0.54778       0.58748       0.64385       0.87898       0.99052       0.71332     
-Model: bank code                       25            24            23            22            9             10            16            16          
-Model: frequency (MHz)                 1499.3        1500          1501.4        1501.8        1497.5        1497.5        1499.8        1499.8      
-Model: error over half a step          0.303         0.007         0.575         0.746         0.832         0.821         0.084         0.06        
-Model: calibrated code                 0             0             0             14            21            23            9             9           
-Model: amplitude error (%)             1.66          1.62          1.95          0.71          0.81          0.7           0.64          1.1         
-Model: phase noise, estimate (dBc/Hz)  -111.25       -111.63       -112.01       -108.62       -108.45       -108.55       -110.32       -110.42     
-Whole: bank code, model's              25            24            23            22            9             10            16            16          
-Whole: model's frequency (MHz)         1499.3        1500          1501.4        1501.8        1497.5        1497.5        1499.8        1499.8      
-Whole: frequency (MHz)                 1497.4        1499.5        1501.3        1500.7        1499.4        1498.6        1499.6        1499.6      
-Whole: amplitude before disable (mV)   184.69        192.82        203.76        193.26        200.28        193.71        192.02        205.12      
-Whole: amplitude (mV)                  190.79        199.67        210.82        194           201.52        194.73        192.39        205.6       
-Whole: tail code                       0             0             0             14            22            23            8             9           
-Whole: start-up (ns)                   19.06         19.03         17.67         18.34         16.36         17.03         17.69         17.02       
-Whole: settle (cycles)                 18            18            18            18            18            15            18            15          
-Whole: power (uW)                      281.07        339.58        393.95        310.45        350.22        260.21        304.73        312.06      
-Whole: LO (mV)                         200.58        216.6         233.31        183.31        175.06        159.32        191.58        197.91      
+Step bench: settled code               0             0             0             14            23            25            9             9           
+Step bench: amplitude step (%)         11.405        11.747        11.722        7.4064        5.546         4.6865        7.7388        8.1342      
+Tuning bench, tail code 14: bank code  23            23            22            19            5             6             14            14          
+Tuning bench: frequency (MHz)          1501.8        1498.9        1500.1        1499.8        1500.4        1499.4        1499.2        1498.2      
+Tuning bench: error over half a step   0.8093        0.47097       0.026716      0.090208      0.12255       0.21695       0.29246       0.68809     
+Model: bank code                       25            24            24            23            9             10            16            16          
+Model: frequency (MHz)                 1500.1        1502.1        1498.8        1498          1498.1        1497.8        1500.6        1500.4      
+Model: error over half a step          0.021         0.89          0.504         0.87          0.611         0.721         0.24          0.159       
+Model: calibrated code                 0             0             0             15            22            23            9             9           
+Model: amplitude error (%)             1.38          1.66          1.77          1.32          1.23          1.07          0.86          1.5         
+Model: phase noise, estimate (dBc/Hz)  -111.21       -111.58       -111.92       -109          -108.77       -108.5        -110.26       -110.36     
+Whole: bank code, model's              25            24            24            23            9             10            16            16          
+Whole: model's frequency (MHz)         1500.1        1502.1        1498.8        1498          1498.1        1497.8        1500.6        1500.4      
+Whole: frequency (MHz)                 1498.6        1500.8        1498.7        1498.1        1500.6        1499.5        1500.9        1500.7      
+Whole: amplitude before disable (mV)   182.66        190.66        199.99        202.76        198.59        191.91        190.6         203.42      
+Whole: amplitude (mV)                  189.19        198.02        207.58        203.63        199.99        193.07        191.06        203.87      
+Whole: tail code                       0             0             0             15            22            23            8             9           
+Whole: start-up (ns)                   19.77         19.07         18.43         17.76         16.4          17.75         17.73         17.06       
+Whole: settle (cycles)                 18            18            18            15            18            15            18            15          
+Whole: power (uW)                      280.97        339.53        393.87        316.19        350.22        260.13        304.71        312         
+Whole: LO (mV)                         204.63        221.08        237.54        193.87        176.53        160.54        194.27        200.49      
 =====================================  ============  ============  ============  ============  ============  ============  ============  ============
 
 3. Failures

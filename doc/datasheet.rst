@@ -196,7 +196,12 @@ and width mismatch once for each device, and the extracted netlists hold
 one device a finger, so multi-finger devices average that term. The
 comparator's offset sigma at 0.7 V common mode reads 0.74 mV on its
 extracted layout and 1.30 mV on its schematic (30 samples at tt), and the
-extracted figures above are the lower of the two views. Six samples of
+extracted figures above are the lower of the two views. With each group
+of parallel fingers joined into one instance, so that the kit draws the
+group once, 30 trip samples at tt read a sigma of 7.8 mV against 4.91 mV
+(the trip decks of the CI run of revision 9ba9dbc, run again on joined
+netlists, design failure 35).
+Six samples of
 ``whole`` at tt give 191.3 to 208.8 mV with a sample sigma of 6.64 mV,
 within the 7 mV aim; five settle on code 8 and one on code 9.
 
@@ -204,26 +209,30 @@ within the 7 mV aim; five settle on code 8 and one on code 9.
 ------------
 
 Every bench ran once at eight crossings of the specification's ranges, on
-the extracted core, DAC and bank with the detector, comparator and buffer
-still schematics and the model fitted at 20 ps (doc/crossings.rst, run of
-``make crossings`` at revision 896c5a9, not run again since), with ``whole`` at the bank code that the
-model picked in the same run. The frequency lay from 1497.4 to 1501.3 MHz
-at the model's codes 9 to 25, inside the row's 1491 to 1509 MHz at every
-crossing; the model's frequency differed from the transistors' by 0.1 to
-1.9 MHz (at most 0.13 %, ss_cold_bcs and ff_hot_wcs), and its amplitude
-error at codes it did not fit was 0.64 to 1.95 %. The calibrated amplitude
-lay from 190.8 to 210.8 mV, the start-up from 16.4 to 19.1 ns, the power
-from 260 to 394 uW, and the phase-noise estimate from -108.5 to
--112.0 dBc/Hz. The frequency moves with the tail current: the tuning
-bench, at tail code 14, picks a bank code three lower than the model at
-85 C with wcs passives, where the search ends at codes 22 and 23. At
--20 C with fast rsil and cap_cmim the base current alone gives 192 to
-205 mV, above the trip, so the search ends at code 0 there, with the
-amplitude still inside 175 to 225 mV. The amplitude step at the code that
-the search settles on was at most 11.7 % (from code 0 to 1, cold with fast
-passives). With vdd at 0.88 V and vddh at 1.08 V the threshold source has
-0.13 V across it, and the loop's trip falls to about 172 mV, which gives a
-calibrated 192.4 mV.
+the six extracted blocks with the model fitted at 5 ps (doc/crossings.rst:
+``make crossings`` on revision 97bf41d with the detector bench of revision
+3bdec7c, and the comparator bench of 3bdec7c run again at each crossing by
+signoff sim), with ``whole`` at the bank code that the model picked in the
+same run. The frequency lay from 1498.1 to 1500.9 MHz at the model's codes
+9 to 25, inside the row's 1491 to 1509 MHz at every crossing; the model's
+frequency differed from the transistors' by 0.1 to 2.5 MHz (at most
+0.17 %, ff_hot_wcs), and its amplitude error at codes it did not fit was
+0.86 to 1.77 %. The calibrated amplitude lay from 189.2 to 207.6 mV, the
+start-up from 16.4 to 19.8 ns, the power from 260 to 394 uW, the LO from
+160.5 mV (85 C, wcs passives, 0.72/1.08 V) to 237.5 mV, and the
+phase-noise estimate from -108.5 to -111.9 dBc/Hz. The frequency moves
+with the tail current: the tuning bench, at tail code 14, picks a bank
+code four lower than the model at 85 C with wcs passives, where
+the search ends at codes 22 and 23. At -20 C with fast rsil and cap_cmim
+the base current alone gives 190 to 204 mV, above the trip, so the search
+ends at code 0 there, with the amplitude still inside 175 to 225 mV. The
+amplitude step at the code that the search settles on was at most 11.7 %
+(from code 0 to 1, cold with fast passives). With vdd at 0.88 V and vddh
+at 1.08 V the threshold source has 0.13 V across it, and the loop's trip
+falls to 174.7 mV, which gives a calibrated 191.1 mV. The comparator
+bench fails at ss_cold_bcs as at ss_cold (no decision at 0.7 V common
+mode, design failure 37); at the other crossings it decides both signs,
+within 8.1 ns at 0.1 mV.
 
 8. Block figures
 ----------------
@@ -258,8 +267,10 @@ The detector's trip moves from 179.5 to 180.7 mV over -20 to 85 C at tt.
 The loop's trip is low at ss_cold because the threshold current falls with
 the drain voltage of its PMOS source at vddh of 1.08 V, and high at ff_hot
 because the larger comparator's offset at the trip is about -3 mV. The
-comparator decides 0.1 mV late at ss_cold because part of the previous
-decision's kick is still on its inputs. The buffer's gain at 85 C with
+comparator does not fire at ss_cold at 0.7 V common mode, where its PMOS
+pair has about 0.35 V of gate drive; there it decides 1 mV right up to
+0.65 V (at most 9.4 ns at 0.1 mV), and the loop's det sits near 0.44 V
+(design failure 37). The buffer's gain at 85 C with
 slow passives and 0.72/1.08 V, its weakest crossing, is 0.862 (row
 buffer_gain_hot_slow).
 

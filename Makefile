@@ -97,14 +97,12 @@ $(BUILD)/crossings/%.txt: logic layout
 # ----------------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------------
-# The configurations run side by side, and each log is printed when all
-# have ended. The main configuration, whose whole runs and trip samples are
-# the longest, runs at normal priority; the others run under nice, so they
-# fill the cores it leaves idle rather than stretch its last runs. Each log
-# ends with its configuration's CPU time, its simulators' included, and its
-# wall time, for the core-minute budget in the README.
+# The configurations run side by side at one priority, and each log is
+# printed when all have ended. Each log ends with its configuration's CPU
+# time, its simulators' included, and its wall time, for the core-minute
+# budget in the README. (Under nice the crossings' range runs were starved
+# past signoff's 30 min time-out, design failure 38.)
 CONFIGS = $(filter-out %.limits.toml %.inc.toml,$(wildcard signoff/*.toml))
-MAIN_CONFIG = signoff/oscillator.toml
 
 test: logic layout
 	$(PYTHON) -m pytest -q
@@ -112,9 +110,8 @@ test: logic layout
 	status=0; pids=""; \
 	for config in $(CONFIGS); do \
 	  log=$(BUILD)/logs/$$(basename $$config .toml).log; \
-	  priority=10; [ $$config = $(MAIN_CONFIG) ] && priority=0; \
 	  ( start=$$(date +%s); \
-	    nice -n $$priority /usr/bin/time -f "cpu time %U s user, %S s system" -o $$log.cpu \
+	    /usr/bin/time -f "cpu time %U s user, %S s system" -o $$log.cpu \
 	      signoff run $$config > $$log 2>&1; rc=$$?; \
 	    cat $$log.cpu >> $$log; \
 	    echo "wall time $$(( $$(date +%s) - start )) s" >> $$log; exit $$rc ) & \

@@ -310,9 +310,13 @@ reset. Each case below stands with its fix and the run that covers it.
      - Delay at most 15 ns at 0.1 mV at every corner, derived from the
        25 ns high phase, a 40 % duty cycle and 5 ns for metastability. The
        input pair is a quad of 40/0.5 um halves (40 um2 a side) and the
-       latch PMOS 8/0.5 um. It decides 0.1 mV in 21.9 ns at ss_cold on its
-       extracted layout, inside the high phase but over the row, which
-       stays open (design failure 32).
+       latch PMOS 8/0.5 um. With the bench's sources set to the detector's
+       measured output (5.5 kOhm and its 0.49 pF hold capacitor) it does
+       not fire at ss_cold at 0.7 V common mode, where its pair has about
+       0.35 V of gate drive; it decides up to 0.65 V there, and within
+       3.2 and 2.3 ns at tt and ff_hot. comparator_delay and
+       comparator_negative stay open at ss_cold (design failures 32 and
+       37).
      - block bench ``comparator`` (rows comparator_positive,
        comparator_negative and comparator_delay) in the main
        configuration and in signoff/osc_comparator.toml; the trip rows.
@@ -363,8 +367,13 @@ analog macro and its sleep state found the cases below.
    * - P9
      - Section 7 as first written overran the CI time.
      - The fine step runs over 16 ns only; the trip's search takes six
-       trials from a bracket centred on the tank's impedance; each
-       configuration is budgeted in core-minutes (README).
+       trials from a bracket centred on the tank's impedance; the detector
+       bench runs at 40 ps trapezoidal steps; each configuration's CPU and
+       wall time are printed and budgeted in core-minutes (README). The
+       other configurations under nice were starved past signoff's
+       time-out (design failure 38). Netlists
+       with joined fingers were 3.6 times faster but changed the
+       mismatch draws (design failures 35 and 36).
      - CI time of each landing; open as ci_time and whole_time.
    * - P10
      - The LO has 6 % margin at 85 C with slow passives and 0.72/1.08 V,

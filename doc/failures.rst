@@ -430,3 +430,13 @@ common mode, with at most 9.4 ns at 0.1 mV, and in the loop det sits near
 comparator_negative and comparator_delay stay open at ss_cold until the
 comparator works to 0.7 V at 1.08 V (for instance with an NMOS pair beside
 the PMOS one).
+
+38. Configurations under nice starved
+-------------------------------------
+
+To let the main configuration's long runs take the cores first, the other
+configurations ran under nice 10 in a clean-clone CI run of revision
+0d5d6c5. The main configuration used 363 core-minutes in 57 min, and the
+crossings' range runs, at a tenth of a core's share while it ran, passed
+signoff's 30 min time-out at seven of eight crossings, so the crossings
+configuration failed. All configurations run at one priority again.

@@ -70,7 +70,7 @@ tt, and the mismatch of section 6 comes on top of it.
 The table gives the figures of the bench ``whole`` at each corner, at the
 bank code that the model's frequency part picks in the same run, on the six
 extracted blocks (transistors), from the ``.ci/run`` on a clean clone of
-revision 9ba9dbc with HOME empty. The amplitude, LO and power are read 220
+revision 714f478 with HOME empty. The amplitude, LO and power are read 220
 to 320 ns after the wake-up, when the wake-up's overshoot of about 18 % has
 decayed.
 
@@ -121,7 +121,7 @@ The calibrated code is the lowest whose amplitude reaches 187.5 mV x 1.03,
 the loop's trip raised by the unloading when det_en falls. The amplitude
 is judged against the transistors 2 and 4 codes either side of the fit
 code. The table gives the bench's figures at each corner, from the
-``.ci/run`` of revision 9ba9dbc, on the six extracted blocks.
+``.ci/run`` of revision 714f478, on the six extracted blocks.
 
 =================================  ========  ========  ========
 Figure                             tt        ss_cold   ff_hot
@@ -169,7 +169,7 @@ is outside the codes judged there.
 The calibrated amplitude's spread is judged by the trip bench (tail DAC
 for nbias, detector and comparator, all extracted, on a driven tank) at 30
 fixed-seed samples at each corner, and by six samples of ``whole`` at tt.
-The table gives the figures of the ``.ci/run`` of revision 9ba9dbc. The
+The table gives the figures of the ``.ci/run`` of revision 714f478. The
 3-sigma range is the mean plus and minus three sample sigmas.
 
 ===============================  ==============  ========  ========  ========
@@ -238,7 +238,7 @@ within 8.1 ns at 0.1 mV.
 ----------------
 
 The block benches gave the figures below in the ``.ci/run`` of revision
-9ba9dbc, every block extracted. The detector's trip is given at the
+714f478, every block extracted. The detector's trip is given at the
 corner's own temperature, and the trip bench's at its drive into a loaded
 tank. The amplitude step is read by bench ``step`` below the code that a
 search against 187.5 mV settles on. The buffer's bench takes nbias from
@@ -255,24 +255,23 @@ Bank, code 31 (fF a side)          785.5     853.2     717.8
 Largest bank step (fF)             8.21      9.19      7.24
 Buffer gain at 1.5 GHz             1.034     1.039     1.023
 Buffer current rise (%)            0.74      2.57      0.49
-Detector trip, sine bench (mV)     180.5     174.6     184.2
+Detector trip, sine bench (mV)     180.6     174.6     184.3
 Loop trip, trip bench (mV)         186.5     180.9     192.1
 Unloading when det_en falls (%)    2.09      2.08      2.05
 Amplitude step, bench step (%)     8.89      8.99      7.77
 Detector tank load (fF)            84.9      85.5      85.7
-Comparator delay at 0.1 mV (ns)    3.2       21.9      2.3
+Comparator delay at 0.1 mV (ns)    3.2       none      2.3
 =================================  ========  ========  ========
 
-The detector's trip moves from 179.5 to 180.7 mV over -20 to 85 C at tt.
+The detector's trip moves from 179.5 to 180.8 mV over -20 to 85 C at tt.
 The loop's trip is low at ss_cold because the threshold current falls with
 the drain voltage of its PMOS source at vddh of 1.08 V, and high at ff_hot
 because the larger comparator's offset at the trip is about -3 mV. The
-comparator does not fire at ss_cold at 0.7 V common mode, where its PMOS
-pair has about 0.35 V of gate drive; there it decides 1 mV right up to
-0.65 V (at most 9.4 ns at 0.1 mV), and the loop's det sits near 0.44 V
-(design failure 37). The buffer's gain at 85 C with
-slow passives and 0.72/1.08 V, its weakest crossing, is 0.862 (row
-buffer_gain_hot_slow).
+comparator does not fire (no delay) at ss_cold at 0.7 V common mode, where
+its PMOS pair has about 0.35 V of gate drive; there it decides 1 mV right
+up to 0.65 V (at most 9.4 ns at 0.1 mV), and the loop's det sits near 0.44
+V (design failure 37). The buffer's gain at 85 C with slow passives and
+0.72/1.08 V, its weakest crossing, is 0.862 (row buffer_gain_hot_slow).
 
 9. Layout
 ---------
@@ -290,7 +289,7 @@ diagonally, with the kickback dummies beside it and the two halves of the
 latch mirrored about the axis. The buffer's halves are mirrored about the
 tank's axis, with rsil loads in five segments and end dummies. Each block
 passes the kit's DRC and LVS in its own configuration. Size and wiring
-capacitance are from those runs in the ``.ci/run`` of revision 9ba9dbc;
+capacitance are from those runs in the ``.ci/run`` of revision 714f478;
 MOS counts the devices of the extracted netlist, a finger each.
 
 =================  ==============  ==========  ==================

@@ -297,7 +297,7 @@ reset. Each case below stands with its fix and the run that covers it.
        and latch PMOS are larger. A fit of 30 samples at ff_hot before the
        change gave 8.5 mV from the comparator's offset (sigma 2.12 mV at a
        detector gain of 0.249), 3.0 mV from the threshold and 5.2 mV from
-       the followers, replica and sinks. In the CI run of revision 9ba9dbc
+       the followers, replica and sinks. In the CI run of revision 714f478
        the sigma read 4.91, 4.60 and 5.57 mV at tt, ss_cold and ff_hot, and
        the 3-sigma range 166.5 to 208.7 mV over the three corners.
      - rows loop_trip_3sigma at tt, ss_cold and ff_hot and loop_trip_sigma

@@ -31,7 +31,7 @@ boundary are still schematics.
 The table gives the specification's rows and the project's main rows at
 each corner, on the six extracted analog blocks and the schematics of the
 top level's wiring and the logic boundary, from the `.ci/run` on a clean
-clone of revision 9ba9dbc with HOME empty (exit 0, 5202 s). The bank
+clone of revision 714f478 with HOME empty (exit 0, 3531 s). The bank
 code is the model's pick in each run. The rows phase_noise,
 model_agreement and model_frequency come from the model bench, whose
 parameters come from block and tank runs on the same netlists at the same
@@ -56,7 +56,8 @@ corner; the others from transistor runs.
 | loop_trip (mV) | 185 to 190 | 186.5 | 180.9 | 192.1 | missed at ss_cold and ff_hot, pending |
 | loop_trip_sigma (mV, 30 samples) | at most 6.8 | 4.91 | 4.60 | | met |
 | loop_trip_3sigma (mV, 30 samples) | 155.3 to 213.8 | 171.9 to 201.4 | 166.5 to 194.1 | 175.3 to 208.7 | met |
-| comparator_delay (ns at 0.1 mV) | at most 15 | 3.2 | 21.9 | 2.3 | missed at ss_cold, pending |
+| comparator_delay (ns at 0.1 mV) | at most 15 | 3.2 | no decision at 0.7 V | 2.3 | missed at ss_cold, pending |
+| comparator_negative (-1 mV right at 0.3 and 0.7 V) | right | right | wrong at 0.7 V | right | missed at ss_cold, pending |
 | amplitude_step (%) | at most 9 | 8.89 | 8.99 | 7.77 | met |
 | logic_bench, logic_reset | 0 failures, 0 unknown | 0, 0 | | | met |
 | flow_violations, flow_slack_slow, flow_slack_fast | 0, at least 0 ns | 0, 0.390 ns, 0.137 ns | | | met |
@@ -66,39 +67,59 @@ drawn blocks pass the kit's DRC and LVS and are extracted in their own
 configurations (signoff/osc_core.toml, osc_tail_dac.toml,
 osc_cap_bank.toml, osc_peak_detector.toml, osc_comparator.toml and
 osc_buffer.toml). Each gives SIGNOFF PASS but the comparator's, which is
-OPEN on its delay row. The project's kit-rule script finds no LU.b or
-wide-line spacing fault in them. The frequency row reads the settled tank
-at the calibrated codes at 2.5 ps, and the 20 ps step of the whole run
-reads 4.5 to 4.7 MHz lower. The crossings of the ranges are recorded in
-doc/crossings.rst (make crossings at revision 896c5a9, before the
-detector, comparator and buffer were drawn), and signoff/crossings.toml
+OPEN on its delay and -1 mV rows at ss_cold. The comparator bench drives
+its inputs through the detector's measured output (5.5 kOhm and its
+0.49 pF hold capacitor); there the comparator does not fire at 0.7 V common
+mode at ss_cold, where its PMOS pair has about 0.35 V of gate drive, and it
+decides 1 mV right up to 0.65 V (design failure 37). In the loop det sits
+near 0.44 V at ss_cold. The project's kit-rule script finds no LU.b or
+wide-line spacing fault in the six blocks. The frequency row reads the
+settled tank at the calibrated codes at 2.5 ps, and the 20 ps step of the
+whole run reads 4.5 to 4.7 MHz lower. The crossings of the ranges are
+recorded in doc/crossings.rst (make crossings on the six extracted blocks,
+revision 97bf41d with the detector bench of 3bdec7c, and the comparator
+bench of 3bdec7c run again at each crossing), and signoff/crossings.toml
 keeps the code-range and amplitude-step rows at eight crossings and the
-buffer's gain at 85 C with slow passives and low supplies (0.862 on the
-extracted buffer). Code 0 is above the trip at the three cold crossings
-with fast passives and stays on the pending list. At that hot crossing
-``whole`` gave an LO of 161.0 mV with the drawn buffer (signoff sim at
-revision 9e065dd, detector and comparator still schematics).
+buffer's gain at 85 C with slow passives and low supplies (0.862). Code 0
+is above the trip at the three cold crossings with fast passives and stays
+on the pending list. At that hot crossing ``whole`` gives an LO of
+160.5 mV.
 
-The `.ci/run` of revision 9ba9dbc took 5202 s (86.7 min) on 8 cores, far
-over the 30 min aim (listed as ci_time); a design run of two ngspice
-processes ran beside it for its first 20 minutes. Every configuration
-passed or was OPEN with only pending rows failing: the main configuration
-49 of 51 spec items (loop_trip and comparator_delay open), faults 4 of 4,
+The `.ci/run` of revision 714f478 took 3531 s (58.9 min) on 8 cores, over
+the 30 min aim (listed as ci_time). Every configuration passed or was OPEN
+with only pending rows failing: the main configuration 48 of 51 spec items
+(loop_trip, comparator_negative and comparator_delay open), faults 4 of 4,
 lock passed; crossings OPEN (code0_below_trip); osc_comparator OPEN
-(comparator_delay); osc_core, osc_tail_dac, osc_cap_bank,
-osc_peak_detector and osc_buffer PASS. Summed from the run folders' wall
-times, where the configurations run side by side and share the cores, the
-runs took these minutes: the main configuration's nine `whole` runs 341.7,
-its 93 trip runs 189.8, its other benches 84.7 and its four faults 7.8;
-the crossings' range, step and buffer runs 213.8; the six drawn blocks'
-own configurations 152.8. A `whole` run with its model part and fine-step
-window took 971 s of CPU at tt with the detector and buffer extracted and
-the comparator still a schematic (signoff sim at revision 0ae2b36), over
-the plan's 7 min (listed as whole_time): the run has the same 79,840 time
-points as before, and each step costs about twice as much. Revisions after
-9ba9dbc change the docs, the layout plot, the pending reasons, a design
-bench that no row runs (comparator_offset) and benches/sweep.py (frequency
-points at the fit's step, not run); CI was not run on them.
+(comparator_negative and comparator_delay); osc_core, osc_tail_dac,
+osc_cap_bank, osc_peak_detector and osc_buffer PASS. `make test` prints
+each configuration's CPU time, its simulators' included, and its wall
+time:
+
+| Configuration | CPU (core-minutes) | Wall (min) |
+|---|---|---|
+| oscillator (main) | 366.3 | 58.4 |
+| crossings | 44.4 | 13.4 |
+| osc_comparator | 4.5 | 4.3 |
+| osc_peak_detector | 4.5 | 3.2 |
+| osc_buffer | 1.8 | 2.1 |
+| osc_tail_dac | 0.8 | 0.9 |
+| osc_cap_bank | 0.4 | 0.6 |
+| osc_core | 0.3 | 0.7 |
+| all | 423.0 | 58.9 for the CI run |
+
+The 423 core-minutes fill 8 cores for 53 min however they are packed.
+Within the main configuration, runs alone on an idle core give about
+158 core-minutes for the 93 trip runs (1.7 min each) and about 130 for
+the nine `whole` runs (14.5 min each, of which its deck 13.0): these two
+need 36 min of 8 cores by themselves, because each finger of the
+extracted blocks is a device (about 600 MOS devices in `whole`, 400 in
+the trip bench). Netlists with parallel fingers joined were 3.6 times
+faster but draw the kit's mismatch once a group, which raised the trip's
+sigma at tt from 4.91 to 7.8 mV, so they are not used (design failures 35
+and 36). `whole` with its model part and fine-step window takes about
+14.5 min of CPU at tt, over the plan's 7 min (whole_time). The detector
+bench now runs at 40 ps trapezoidal steps (a third of its former CPU, trip
+within 0.07 mV).
 
 The datasheet (doc/datasheet.rst) holds the block rows at each corner, the
 pins, the layout and the plots. Open items are listed in signoff/pending,
@@ -129,7 +150,8 @@ benches/logic_model.svh by benches/write_logic_model.py):
     make logic-model
 
 The tests (pytest on the measurement code and the kit-rule script, then
-`signoff run` on every configuration in signoff/, side by side):
+`signoff run` on every configuration in signoff/, side by side, each log
+ending with its CPU and wall time):
 
     make test
 

@@ -121,6 +121,9 @@ and 36). `whole` with its model part and fine-step window takes about
 bench now runs at 40 ps trapezoidal steps (a third of its former CPU, trip
 within 0.07 mV).
 
+Revisions after 714f478 change only this README, the datasheet, the
+review table and the pending reasons; CI was not run on them.
+
 The datasheet (doc/datasheet.rst) holds the block rows at each corner, the
 pins, the layout and the plots. Open items are listed in signoff/pending,
 which CI prints.

@@ -31,8 +31,10 @@ Xgate    clk  clock_in  vddh_logic  vddh_logic  0  sg13g2_lgcp_1
 * extracted detector, driven at 178 mV, reads 4.2 to 4.4 kOhm at
 * ss_cold and -20 C, 4.7 to 4.8 kOhm at tt and 5.4 kOhm at ff_hot and 85 C.
 * The sources here are 5.5 kOhm and the detector's own capacitor.
-* The sign flips 20 ns after the second and fourth rising edges, which leaves
-* more than 10 time constants to settle before the next decision.
+* The sign flips 20 ns after the second and fourth rising edges, 30 ns
+* before the next decision; the error left on the inputs there (figure
+* kick_residual_uv) read 7.6, 20.9 and 6.1 uV at tt, ss_cold and ff_hot in
+* the CI run of revision 714f478.
 Vinp     inp_source  0    pwl(0 {pos} 80n {pos} 81n {neg} 180n {neg} 181n {pos})
 Vinn     inn_source  0    pwl(0 {neg} 80n {neg} 81n {pos} 180n {pos} 181n {neg})
 Rinp     inp_source  inp  5.5k

@@ -27,10 +27,15 @@ Xgate    clk  clock_in  vddh_logic  vddh_logic  0  sg13g2_lgcp_1
 * ----------------------------------------------------------------------------
 Vinp     inp_source  0    {pos}
 Vinn     inn_source  0    {neg}
-Rinp     inp_source  inp  10k
-Rinn     inn_source  inn  10k
-Cinp     inp         0    200f
-Cinn     inn         0    200f
+* As in the comparator bench: the detector's output resistance at the trip
+* (4.2 to 5.4 kOhm over the corners) and its 18 x 18 um cmim hold capacitor
+* with 25 fF of wiring.
+Rinp     inp_source  inp  5.5k
+Rinn     inn_source  inn  5.5k
+XCinp    inp         0    cap_cmim  w=18u  l=18u
+XCinn    inn         0    cap_cmim  w=18u  l=18u
+CWinp    inp         0    25f
+CWinn    inn         0    25f
 
 * ----------------------------------------------------------------------------
 * Device under test and load

@@ -7,8 +7,8 @@ import klayout.db as db
 # Device sizes, from ip/osc_comparator.spice
 # ----------------------------------------------------------------------------
 # kind, width, length, fingers
-PAIR       = ("pmos", "40u",  "0.5u",  8)     # each half of the input quad
-DUMMY      = ("pmos", "40u",  "0.5u",  8)     # each half of a kickback dummy
+PAIR       = ("pmos", "60u",  "0.35u", 12)    # each half of the input quad
+DUMMY      = ("pmos", "60u",  "0.35u", 12)    # each half of a kickback dummy
 TAIL       = ("pmos", "8u",   "0.13u", 2)     # each half of the tail
 LATCH_P    = ("pmos", "8u",   "0.5u",  4)
 LATCH_N    = ("nmos", "4u",   "0.5u",  2)
@@ -60,7 +60,7 @@ BOTTOM_LEFT = [
     ("XMTA",  TAIL,       "vddh",      "tail",      "clk_b"),
     ("XM5",   LATCH_N,    "vss",       "latch_p",   "latch_n"),
     ("XMR3",  RESET,      "vss",       "latch_p",   "clk_b"),
-    ("XMR1",  RESET,      "vss",       "mid_p",     "clk_b"),
+    ("XMR1",  RESET,      "mid_p",     "mid_n",     "clk_b"),
     ("XMIN1", INVERTER_N, "vss",       "reset_b",   "latch_p"),
     ("XMRN1", HOLD_N,     "reset_mid", "out_b",     "reset_b"),
     ("XMRN2", HOLD_N,     "vss",       "reset_mid", "out"),
@@ -74,7 +74,7 @@ BOTTOM_RIGHT = [
     ("XMTB",  TAIL,       "vddh",      "tail",      "clk_b"),
     ("XM6",   LATCH_N,    "vss",       "latch_n",   "latch_p"),
     ("XMR4",  RESET,      "vss",       "latch_n",   "clk_b"),
-    ("XMR2",  RESET,      "vss",       "mid_n",     "clk_b"),
+    ("XMR2",  RESET,      "mid_n",     "mid_p",     "clk_b"),
     ("XMIN2", INVERTER_N, "vss",       "set_b",     "latch_n"),
     ("XMSN1", HOLD_N,     "set_mid",   "out",       "set_b"),
     ("XMSN2", HOLD_N,     "vss",       "set_mid",   "out_b"),

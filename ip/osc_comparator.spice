@@ -22,16 +22,15 @@ XMTB       tail       clk_b      vddh       vddh  sg13_lv_pmos w=8u    l=0.13u n
 
 * input quad
 * Each input is two halves on opposite diagonals of the quad. The kit draws
-* its 2 nm length mismatch once a device, not by area, so the halves each cut
-* that term. At 0.7 V common mode and vddh 1.08 V (ss, -20 C) the pair has
-* about 0.35 V from gate to source and runs in weak inversion, where its
-* current goes with W/L; 120 / 0.35 um a side keeps the 40 um2 of the
-* offset and has 2.1 times the W/L of 80 / 0.5 um. On the schematic the offset
-* sigma at 0.7 V read 1.41 mV against 1.47 mV, 30 samples at tt.
-XM1A       mid_p      inp        tail       vddh  sg13_lv_pmos w=60u   l=0.35u ng=12  $ 42 um2 a side, offset
-XM1B       mid_p      inp        tail       vddh  sg13_lv_pmos w=60u   l=0.35u ng=12
-XM2A       mid_n      inn        tail       vddh  sg13_lv_pmos w=60u   l=0.35u ng=12
-XM2B       mid_n      inn        tail       vddh  sg13_lv_pmos w=60u   l=0.35u ng=12
+* its 2 nm length mismatch once a device, not by area, so the halves and the
+* longer L each cut that term. Wider pairs decided faster at 0.7 V common
+* mode and vddh 1.08 V, but raised the trip's sigma in the loop at ff_hot
+* (120 / 0.35 um a side: 7.83 mV against 5.90 mV), so 80 / 0.5 um stays
+* (design failure 40).
+XM1A       mid_p      inp        tail       vddh  sg13_lv_pmos w=40u   l=0.5u  ng=8   $ 40 um2 a side, offset
+XM1B       mid_p      inp        tail       vddh  sg13_lv_pmos w=40u   l=0.5u  ng=8
+XM2A       mid_n      inn        tail       vddh  sg13_lv_pmos w=40u   l=0.5u  ng=8
+XM2B       mid_n      inn        tail       vddh  sg13_lv_pmos w=40u   l=0.5u  ng=8
 
 * kickback dummies
 * Each input sees a dummy of the same size whose channel is on during reset
@@ -40,10 +39,10 @@ XM2B       mid_n      inn        tail       vddh  sg13_lv_pmos w=60u   l=0.35u n
 * matches the tail edge, because a faster or slower edge leaves a spike.
 XMDP       dummy_b    clk_2      vddh       vddh  sg13_lv_pmos w=4u    l=0.13u ng=1   $ edge matched to tail
 XMDN       dummy_b    clk_2      vss        vss   sg13_lv_nmos w=2u    l=0.13u ng=1
-XMD1A      dummy_b    inp        dummy_b    vddh  sg13_lv_pmos w=60u   l=0.35u ng=12  $ copy of a pair half
-XMD1B      dummy_b    inp        dummy_b    vddh  sg13_lv_pmos w=60u   l=0.35u ng=12
-XMD2A      dummy_b    inn        dummy_b    vddh  sg13_lv_pmos w=60u   l=0.35u ng=12
-XMD2B      dummy_b    inn        dummy_b    vddh  sg13_lv_pmos w=60u   l=0.35u ng=12
+XMD1A      dummy_b    inp        dummy_b    vddh  sg13_lv_pmos w=40u   l=0.5u  ng=8   $ copy of a pair half
+XMD1B      dummy_b    inp        dummy_b    vddh  sg13_lv_pmos w=40u   l=0.5u  ng=8
+XMD2A      dummy_b    inn        dummy_b    vddh  sg13_lv_pmos w=40u   l=0.5u  ng=8
+XMD2B      dummy_b    inn        dummy_b    vddh  sg13_lv_pmos w=40u   l=0.5u  ng=8
 
 * cross-coupled PMOS
 XM3        latch_p    latch_n    mid_p      vddh  sg13_lv_pmos w=8u    l=0.5u  ng=4   $ 4 um2, largest latch share
@@ -57,8 +56,9 @@ XM6        latch_n    latch_p    vss        vss   sg13_lv_nmos w=4u    l=0.5u  n
 * The mid nodes are shorted together in reset rather than pulled to vss.
 * They then fall only to about a PMOS threshold through the latch PMOS into
 * the reset latch nodes, so evaluation starts there instead of charging them
-* from 0 V first, which the pair's weak-inversion current at 0.7 V common
-* mode and vddh 1.08 V did not finish within the clock's high phase. The
+* from 0 V first. At 0.7 V common mode and vddh 1.08 V (ss, -20 C) the
+* pair's weak-inversion current had not done that within the clock's high
+* phase; now the extracted comparator decides 0.1 mV there in 19.3 ns. The
 * short removes the last decision's imbalance; two mirrored halves keep
 * mid_p and mid_n loaded alike.
 XMR1       mid_p      clk_b      mid_n      vss   sg13_lv_nmos w=1u    l=0.13u ng=1   $ an NMOS alone equalised as fast as a

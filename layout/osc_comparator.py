@@ -7,8 +7,8 @@ import klayout.db as db
 # Device sizes, from ip/osc_comparator.spice
 # ----------------------------------------------------------------------------
 # kind, width, length, fingers
-PAIR       = ("pmos", "60u",  "0.35u", 12)    # each half of the input quad
-DUMMY      = ("pmos", "60u",  "0.35u", 12)    # each half of a kickback dummy
+PAIR       = ("pmos", "40u",  "0.5u",  8)     # each half of the input quad
+DUMMY      = ("pmos", "40u",  "0.5u",  8)     # each half of a kickback dummy
 TAIL       = ("pmos", "8u",   "0.13u", 2)     # each half of the tail
 LATCH_P    = ("pmos", "8u",   "0.5u",  4)
 LATCH_N    = ("nmos", "4u",   "0.5u",  2)

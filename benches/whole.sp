@@ -87,7 +87,12 @@ INOISE   xtop.tank_p xtop.tank_n  dc 0 trrandom(2 1n 0 0.31u 0)
 IKICK    xtop.tank_n xtop.tank_p  pwl(0 0 {tenable} 0 {tenable+5p} 28u {tenable+25p} 28u {tenable+30p} 0
 +                          {ton} 0 {ton+5p} 28u {ton+25p} 28u {ton+30p} 0)
 
-.options method=trap reltol=1e-3 maxstep=20p
+* abstol 0.1 nA and vntol 10 uV against the defaults of 1 pA and 1 uV: on
+* the decks of the CI run of revision 9ba9dbc at tt the deck took 654 s of
+* CPU with the other cores busy, against 781 s alone on an idle core, and
+* amplitude, LO, power, start-up, settle and code moved by at most 0.15 mV,
+* 0.1 uW and 0 (design failure 41).
+.options method=trap reltol=1e-3 maxstep=20p abstol=1e-10 vntol=1e-5
 .control
 set num_threads=1
 set wr_singlescale

@@ -211,8 +211,9 @@ within the 7 mV aim; five settle on code 8 and one on code 9.
 Every bench ran once at eight crossings of the specification's ranges, on
 the six extracted blocks with the model fitted at 5 ps (doc/crossings.rst:
 ``make crossings`` on revision 97bf41d with the detector bench of revision
-3bdec7c, and the comparator bench of 3bdec7c run again at each crossing by
-signoff sim), with ``whole`` at the bank code that the model picked in the
+3bdec7c, and the comparator and trip benches of revision 1499f5e run again
+at each crossing by signoff sim; ``whole`` there ran with the comparator of
+97bf41d, whose mid nodes were reset to vss), with ``whole`` at the bank code that the model picked in the
 same run. The frequency lay from 1498.1 to 1500.9 MHz at the model's codes
 9 to 25, inside the row's 1491 to 1509 MHz at every crossing; the model's
 frequency differed from the transistors' by 0.1 to 2.5 MHz (at most
@@ -230,9 +231,10 @@ amplitude step at the code that the search settles on was at most 11.7 %
 (from code 0 to 1, cold with fast passives). With vdd at 0.88 V and vddh
 at 1.08 V the threshold source has 0.13 V across it, and the loop's trip
 falls to 174.7 mV, which gives a calibrated 191.1 mV. The comparator
-bench fails at ss_cold_bcs as at ss_cold (no decision at 0.7 V common
-mode, design failure 37); at the other crossings it decides both signs,
-within 8.1 ns at 0.1 mV.
+decides 1 mV of either sign at every crossing; at 0.1 mV it takes 18.5 ns
+at ss_cold_bcs, over its 15 ns row as at ss_cold, and at most 6.8 ns
+elsewhere. The loop's trip lies from 174.7 to 198.6 mV over the
+crossings.
 
 8. Block figures
 ----------------
@@ -256,21 +258,22 @@ Largest bank step (fF)             8.21      9.19      7.24
 Buffer gain at 1.5 GHz             1.034     1.039     1.023
 Buffer current rise (%)            0.74      2.57      0.49
 Detector trip, sine bench (mV)     180.6     174.6     184.3
-Loop trip, trip bench (mV)         186.5     180.9     192.1
-Unloading when det_en falls (%)    2.09      2.08      2.05
+Loop trip, trip bench (mV)         187.6     180.9     193.2
+Unloading when det_en falls (%)    2.07      2.08      2.05
 Amplitude step, bench step (%)     8.89      8.99      7.77
 Detector tank load (fF)            84.9      85.5      85.7
-Comparator delay at 0.1 mV (ns)    3.2       none      2.3
+Comparator delay at 0.1 mV (ns)    3.1       19.3      2.2
 =================================  ========  ========  ========
 
 The detector's trip moves from 179.5 to 180.8 mV over -20 to 85 C at tt.
 The loop's trip is low at ss_cold because the threshold current falls with
 the drain voltage of its PMOS source at vddh of 1.08 V, and high at ff_hot
-because the larger comparator's offset at the trip is about -3 mV. The
-comparator does not fire (no delay) at ss_cold at 0.7 V common mode, where
-its PMOS pair has about 0.35 V of gate drive; there it decides 1 mV right
-up to 0.65 V (at most 9.4 ns at 0.1 mV), and the loop's det sits near 0.44
-V (design failure 37). The buffer's gain at 85 C with slow passives and
+because the larger comparator's offset at the trip is about -3 mV. At
+ss_cold and 0.7 V common mode the comparator's PMOS pair has about 0.35 V
+of gate drive: with its mid nodes equalised in reset it decides 1 mV of
+either sign there, and 0.1 mV in 19.3 ns, over the 15 ns row (design
+failures 37, 39 and 40); the loop's det sits near 0.44 V there. The
+buffer's gain at 85 C with slow passives and
 0.72/1.08 V, its weakest crossing, is 0.862 (row buffer_gain_hot_slow).
 
 9. Layout

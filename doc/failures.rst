@@ -427,9 +427,8 @@ through the whole high phase. The old bench's kick had pushed it over, in
 21.9 ns. At the same corner it decides 1 mV right at 0.5, 0.6 and 0.65 V
 common mode, with at most 9.4 ns at 0.1 mV, and in the loop det sits near
 0.44 V there. At tt and ff_hot the delays are 3.2 and 2.3 ns. The rows
-comparator_negative and comparator_delay stay open at ss_cold until the
-comparator works to 0.7 V at 1.08 V (for instance with an NMOS pair beside
-the PMOS one).
+comparator_negative and comparator_delay stayed open at ss_cold until the
+comparator was changed (design failure 39).
 
 38. Configurations under nice starved
 -------------------------------------
@@ -440,3 +439,76 @@ configurations ran under nice 10 in a clean-clone CI run of revision
 crossings' range runs, at a tenth of a core's share while it ran, passed
 signoff's 30 min time-out at seven of eight crossings, so the crossings
 configuration failed. All configurations run at one priority again.
+
+39. Comparator mid nodes reset to vss
+-------------------------------------
+
+At 0.7 V common mode and vddh 1.08 V at ss and -20 C the comparator did
+not fire within the clock's high phase (design failure 37). Its mid nodes
+were reset to vss, so each evaluation first charged them from 0 V to a
+PMOS threshold before the latch PMOS conducted, and then the latch nodes
+to an NMOS threshold, all from the pair's weak-inversion current of about
+1 uA into some 100 fF a node with the extracted wiring. On the schematic
+with the extracted wiring added as lumped capacitors (49 fF a mid node,
+43 fF a latch node) it failed as the extracted layout did, and with the
+latch PMOS halved as well. The mid nodes are now shorted together in reset
+instead of pulled to vss: they fall only to about a PMOS threshold through
+the latch PMOS, so evaluation starts there, and the short still removes
+the last decision's imbalance. An NMOS alone equalised as fast as a
+transmission gate. On that schematic, with the equaliser, halving the
+latch PMOS or NMOS, a lower output inverter threshold, a tail switch of
+twice the width and latch devices of 0.3 um length each gained at most
+1.4 ns of 17.5 ns. The extracted comparator then decides 0.1 mV in 19.3 ns at ss_cold
+and 0.7 V, over the 15 ns row, and 1 mV of either sign right; 3.1 and
+2.2 ns at tt and ff_hot (signoff run of osc_comparator on revision
+1499f5e). The trip's sigma at ff_hot read 5.90 mV against 5.57 mV with
+the equaliser alone (30 samples, signoff sim trip on an experimental
+tree of that netlist and layout).
+
+40. Wider comparator pairs and the trip's sigma
+-----------------------------------------------
+
+In weak inversion the pair's current goes with W/L, so wider or shorter
+pairs were tried with the equaliser of design failure 39, each drawn,
+extracted and run in the comparator bench at ss_cold and in 30 trip
+samples at ff_hot (signoff run and signoff sim trip on experimental trees
+of revision fb66c60):
+
+=====================  ==========  ===============  ============
+Pair a side (um)       Delay (ns)  Trip sigma (mV)  Trip (mV)
+=====================  ==========  ===============  ============
+80 / 0.5               19.3        5.90             193.2
+100 / 0.4              13.0        7.66             194.2
+120 / 0.35             10.2        7.83             195.2
+120 / 0.5              12.2        8.49             198.2
+80 / 0.3               17.9
+80 / 0.35              17.7
+=====================  ==========  ===============  ============
+
+Delay is at 0.1 mV at ss_cold and 0.7 V; sigma and trip are at ff_hot,
+where the old comparator gave 5.57 mV and 192.1 mV. The sigma grew with
+the pair's width: at one area (80 / 0.5 and 100 / 0.4 um) it still rose,
+and 120 / 0.5 um, of 1.5 times the area, gave the most. In the loop the comparator's offset at the
+trip (det minus ref when it flips) had a sigma of 1.16 mV with the old
+comparator and 1.33, 1.59, 1.68 and 1.97 mV with the four pairs above in
+that order, while the offset bench, driven through 5.5 kOhm and the hold
+capacitor, gave 2.00 mV for the old comparator and 1.78 mV for 120 / 0.35
+um at 0.73 V common mode at ff_hot. The loop's det is driven by the
+followers, which conduct only near the tank's peaks, and ref by the
+replica, so charge that the pair draws at the start of evaluation is
+restored differently on the two sides; that this grows with width is a
+reading of the numbers above and was not isolated. With 120 / 0.35 um the
+trip's 3-sigma end at ff_hot reached 218.0 mV, over the 213.8 mV row, so
+the pair stays at 80 / 0.5 um and comparator_delay stays open at ss_cold
+with 19.3 ns.
+
+41. Tolerances of whole
+-----------------------
+
+whole's deck on the blocks a finger a device takes about 10 ms a step. With
+abstol 0.1 nA and vntol 10 uV, against the defaults of 1 pA and 1 uV, its
+deck from the CI run of revision 9ba9dbc took 654 s of CPU at tt, with the
+other cores busy, against 781 s alone on an idle core, and amplitude, LO,
+power, start-up, settle cycles and code moved by 0.13 mV, 0.15 mV,
+0.08 uW, 0, 0 and 0. whole runs with them; its deck is still over the
+7 min plan (whole_time).

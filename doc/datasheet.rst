@@ -194,9 +194,15 @@ comparator's pair and latch PMOS were enlarged the same fit at ff_hot gave
 8.5, 3.0 and 5.2 mV of a 10.24 mV sigma. The kit draws its absolute length
 and width mismatch once for each device, and the extracted netlists hold
 one device a finger, so multi-finger devices average that term. The
-comparator's offset sigma at 0.7 V common mode reads 0.74 mV on its
-extracted layout and 1.30 mV on its schematic (30 samples at tt), and the
-extracted figures above are the lower of the two views. With each group
+comparator's offset sigma, from bench comparator_offset driven through
+5.5 kOhm and the detector's hold capacitor (30 samples at tt, signoff sim
+on revision 1499f5e), reads 0.90 mV at 0.7 V and 4.2 mV at 0.3 V common
+mode on its extracted layout. On the schematic, with one draw for each
+multi-finger device, the comparator read 1.47 mV at 0.7 V before its mid
+nodes were equalised, and at 0.5 V 3.52 mV before and 3.51 mV after.
+The loop's det sits near 0.58, 0.44 and 0.73 V at tt, ss_cold and
+ff_hot, and the comparator's offset seen in the loop (det minus ref when
+it flips) is the figure that the fit above uses. With each group
 of parallel fingers joined into one instance, so that the kit draws the
 group once, 30 trip samples at tt read a sigma of 7.8 mV against 4.91 mV
 (the trip decks of the CI run of revision 9ba9dbc, run again on joined

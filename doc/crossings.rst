@@ -4,10 +4,8 @@ Crossings
 Every block bench and ``whole`` ran once at each crossing of the
 specification's ranges below, on the six extracted blocks. The figures
 are from the run of make crossings on revision 97bf41d with the detector
-bench of revision 3bdec7c, and the comparator and trip benches of
-revision 1499f5e run again at each crossing by signoff sim (whole at the
-crossings ran with the comparator of revision 97bf41d, whose mid nodes
-were reset to vss), and this page is written from its logs by
+bench of revision 3bdec7c, and the comparator bench of 3bdec7c run at
+each crossing by signoff sim, and this page is written from its logs by
 doc/crossings.py. ``whole`` runs at the bank code that the model's
 frequency part picks in the same run. signoff sim words a row of this
 configuration, whose kind is models, as met or missed 'on the
@@ -54,9 +52,9 @@ Buffer gain                            1.0986        1.1427        1.1858       
 Buffer current rise (%)                4.2428        0.75492       0.60044       0.6387        0.61495       1.2363        0.629         0.90611     
 Detector trip, sine bench (mV)         175.91        180.86        183.43        181.63        183.01        177.05        172.39        183.41      
 Comparator +1 mV right                 1             1             1             1             1             1             1             1           
-Comparator -1 mV right                 1             1             1             1             1             1             1             1           
-Comparator delay (ps)                  18480         2923.5        1972.6        3479.6        2232.3        6778.7        5224.7        2772.4      
-Loop trip (mV)                         178.42        185           188.21        189.66        198.56        191.31        174.7         194.24      
+Comparator -1 mV right                 0             1             1             1             1             1             1             1           
+Comparator delay (ps)                  50000         3097.3        2262          3636.8        2325.3        8084.8        6234.1        2697.2      
+Loop trip (mV)                         178.38        183.87        189.38        188.57        197.55        190.25        174.69        193.15      
 Amplitude at code 0 (mV)               190.1         195.25        203.62        0.002286      0.0036876     0.00094882    0.13971       0.05195     
 Above target at code 0                 1             1             1             0             0             0             0             0           
 Above target at code 29                1             1             1             1             1             1             1             1           

@@ -194,15 +194,13 @@ comparator's pair and latch PMOS were enlarged the same fit at ff_hot gave
 8.5, 3.0 and 5.2 mV of a 10.24 mV sigma. The kit draws its absolute length
 and width mismatch once for each device, and the extracted netlists hold
 one device a finger, so multi-finger devices average that term. The
-comparator's offset sigma, from bench comparator_offset driven through
-5.5 kOhm and the detector's hold capacitor (30 samples at tt, signoff sim
-on revision 1499f5e), reads 0.90 mV at 0.7 V and 4.2 mV at 0.3 V common
-mode on its extracted layout. On the schematic, with one draw for each
-multi-finger device, the comparator read 1.47 mV at 0.7 V before its mid
-nodes were equalised, and at 0.5 V 3.52 mV before and 3.51 mV after.
-The loop's det sits near 0.58, 0.44 and 0.73 V at tt, ss_cold and
-ff_hot, and the comparator's offset seen in the loop (det minus ref when
-it flips) is the figure that the fit above uses. With each group
+comparator's offset sigma at 0.7 V common mode read 0.74 mV on its
+extracted layout and 1.30 mV on its schematic (30 samples at tt) with the
+offset bench's earlier source of 10 kOhm and 200 fF; driven as the
+comparator bench drives it, through 5.5 kOhm and the detector's hold
+capacitor, the schematic reads 1.47 mV (signoff sim on revision fb66c60's
+bench with this comparator), and the extracted figures above are the
+lower of the two views. With each group
 of parallel fingers joined into one instance, so that the kit draws the
 group once, 30 trip samples at tt read a sigma of 7.8 mV against 4.91 mV
 (the trip decks of the CI run of revision 9ba9dbc, run again on joined
@@ -217,9 +215,8 @@ within the 7 mV aim; five settle on code 8 and one on code 9.
 Every bench ran once at eight crossings of the specification's ranges, on
 the six extracted blocks with the model fitted at 5 ps (doc/crossings.rst:
 ``make crossings`` on revision 97bf41d with the detector bench of revision
-3bdec7c, and the comparator and trip benches of revision 1499f5e run again
-at each crossing by signoff sim; ``whole`` there ran with the comparator of
-97bf41d, whose mid nodes were reset to vss), with ``whole`` at the bank code that the model picked in the
+3bdec7c, and the comparator bench of 3bdec7c run again at each crossing by
+signoff sim), with ``whole`` at the bank code that the model picked in the
 same run. The frequency lay from 1498.1 to 1500.9 MHz at the model's codes
 9 to 25, inside the row's 1491 to 1509 MHz at every crossing; the model's
 frequency differed from the transistors' by 0.1 to 2.5 MHz (at most
@@ -237,10 +234,9 @@ amplitude step at the code that the search settles on was at most 11.7 %
 (from code 0 to 1, cold with fast passives). With vdd at 0.88 V and vddh
 at 1.08 V the threshold source has 0.13 V across it, and the loop's trip
 falls to 174.7 mV, which gives a calibrated 191.1 mV. The comparator
-decides 1 mV of either sign at every crossing; at 0.1 mV it takes 18.5 ns
-at ss_cold_bcs, over its 15 ns row as at ss_cold, and at most 6.8 ns
-elsewhere. The loop's trip lies from 174.7 to 198.6 mV over the
-crossings.
+bench fails at ss_cold_bcs as at ss_cold (no decision at 0.7 V common
+mode, design failure 37); at the other crossings it decides both signs,
+within 8.1 ns at 0.1 mV.
 
 8. Block figures
 ----------------
@@ -264,22 +260,21 @@ Largest bank step (fF)             8.21      9.19      7.24
 Buffer gain at 1.5 GHz             1.034     1.039     1.023
 Buffer current rise (%)            0.74      2.57      0.49
 Detector trip, sine bench (mV)     180.6     174.6     184.3
-Loop trip, trip bench (mV)         187.6     180.9     193.2
-Unloading when det_en falls (%)    2.07      2.08      2.05
+Loop trip, trip bench (mV)         186.5     180.9     192.1
+Unloading when det_en falls (%)    2.09      2.08      2.05
 Amplitude step, bench step (%)     8.89      8.99      7.77
 Detector tank load (fF)            84.9      85.5      85.7
-Comparator delay at 0.1 mV (ns)    3.1       19.3      2.2
+Comparator delay at 0.1 mV (ns)    3.2       none      2.3
 =================================  ========  ========  ========
 
 The detector's trip moves from 179.5 to 180.8 mV over -20 to 85 C at tt.
 The loop's trip is low at ss_cold because the threshold current falls with
 the drain voltage of its PMOS source at vddh of 1.08 V, and high at ff_hot
-because the larger comparator's offset at the trip is about -3 mV. At
-ss_cold and 0.7 V common mode the comparator's PMOS pair has about 0.35 V
-of gate drive: with its mid nodes equalised in reset it decides 1 mV of
-either sign there, and 0.1 mV in 19.3 ns, over the 15 ns row (design
-failures 37, 39 and 40); the loop's det sits near 0.44 V there. The
-buffer's gain at 85 C with slow passives and
+because the larger comparator's offset at the trip is about -3 mV. The
+comparator does not fire (no delay) at ss_cold at 0.7 V common mode, where
+its PMOS pair has about 0.35 V of gate drive; there it decides 1 mV right
+up to 0.65 V (at most 9.4 ns at 0.1 mV), and the loop's det sits near 0.44
+V (design failure 37). The buffer's gain at 85 C with slow passives and
 0.72/1.08 V, its weakest crossing, is 0.862 (row buffer_gain_hot_slow).
 
 9. Layout

@@ -311,15 +311,15 @@ reset. Each case below stands with its fix and the run that covers it.
        25 ns high phase, a 40 % duty cycle and 5 ns for metastability. The
        input pair is a quad of 40/0.5 um halves (40 um2 a side) and the
        latch PMOS 8/0.5 um. With the bench's sources set to the detector's
-       measured output (5.5 kOhm and its 0.49 pF hold capacitor) it did
+       measured output (5.5 kOhm and its 0.49 pF hold capacitor) it does
        not fire at ss_cold at 0.7 V common mode, where its pair has about
-       0.35 V of gate drive. With its mid nodes equalised in reset rather
-       than pulled to vss it decides 1 mV of either sign there, and 0.1 mV
-       in 19.3 ns against the 15 ns row; 3.1 and 2.2 ns at tt and ff_hot.
-       Wider pairs met the delay (10.2 to 13.0 ns) but raised the trip's
-       sigma at ff_hot to 7.7 to 8.5 mV, so the 40/0.5 um halves stay and
-       comparator_delay stays open at ss_cold (design failures 32, 37, 39
-       and 40).
+       0.35 V of gate drive; it decides up to 0.65 V there, and within
+       3.2 and 2.3 ns at tt and ff_hot. Mid nodes equalised in reset
+       (19.3 ns at ss_cold) and wider pairs (10.2 to 13.0 ns) were tried
+       and withdrawn: the wider pairs raised the trip's sigma at ff_hot,
+       and the equaliser left the mid nodes defined by leakage alone while
+       the clock is held low. comparator_delay and comparator_negative
+       stay open at ss_cold (design failures 32, 37, 39, 40 and 42).
      - block bench ``comparator`` (rows comparator_positive,
        comparator_negative and comparator_delay) in the main
        configuration and in signoff/osc_comparator.toml; the trip rows.

@@ -427,8 +427,8 @@ through the whole high phase. The old bench's kick had pushed it over, in
 21.9 ns. At the same corner it decides 1 mV right at 0.5, 0.6 and 0.65 V
 common mode, with at most 9.4 ns at 0.1 mV, and in the loop det sits near
 0.44 V there. At tt and ff_hot the delays are 3.2 and 2.3 ns. The rows
-comparator_negative and comparator_delay stayed open at ss_cold until the
-comparator was changed (design failure 39).
+comparator_negative and comparator_delay stay open at ss_cold; design
+failures 39, 40 and 42 record what was tried since.
 
 38. Configurations under nice starved
 -------------------------------------
@@ -463,7 +463,8 @@ and 0.7 V, over the 15 ns row, and 1 mV of either sign right; 3.1 and
 2.2 ns at tt and ff_hot (signoff run of osc_comparator on revision
 1499f5e). The trip's sigma at ff_hot read 5.90 mV against 5.57 mV with
 the equaliser alone (30 samples, signoff sim trip on an experimental
-tree of that netlist and layout).
+tree of that netlist and layout). The equaliser was withdrawn again
+(design failure 42).
 
 40. Wider comparator pairs and the trip's sigma
 -----------------------------------------------
@@ -499,8 +500,7 @@ replica, so charge that the pair draws at the start of evaluation is
 restored differently on the two sides; that this grows with width is a
 reading of the numbers above and was not isolated. With 120 / 0.35 um the
 trip's 3-sigma end at ff_hot reached 218.0 mV, over the 213.8 mV row, so
-the pair stays at 80 / 0.5 um and comparator_delay stays open at ss_cold
-with 19.3 ns.
+the pair stays at 80 / 0.5 um.
 
 41. Tolerances of whole
 -----------------------
@@ -512,3 +512,19 @@ other cores busy, against 781 s alone on an idle core, and amplitude, LO,
 power, start-up, settle cycles and code moved by 0.13 mV, 0.15 mV,
 0.08 uW, 0, 0 and 0. whole runs with them; its deck is still over the
 7 min plan (whole_time).
+
+42. Comparator mid nodes defined by leakage alone
+-------------------------------------------------
+
+With the equaliser of design failure 39 the mid nodes had no path to a
+rail while the clock is held low (reset): they sit between the pair's
+leakage from the floating tail and the latch PMOS's leakage into the
+reset latch nodes. In the .ci/run of revision aa75423 the tuning bench,
+which holds the comparator's clock at 0 V as the clock gate does after
+calibration, failed its operating point at ss_cold (gmin and source
+stepping failed, then the transient operating point), so bank_reach gave
+no value and the main configuration failed. A weak pull-down that keeps
+the speed would need a new device, its drawing and the trip's sigma
+measured again, which did not fit this stage; the comparator went back to
+its mid nodes reset to vss (revision 7c0cf80), and comparator_delay and
+comparator_negative stay open at ss_cold as before.

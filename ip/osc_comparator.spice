@@ -23,10 +23,7 @@ XMTB       tail       clk_b      vddh       vddh  sg13_lv_pmos w=8u    l=0.13u n
 * input quad
 * Each input is two halves on opposite diagonals of the quad. The kit draws
 * its 2 nm length mismatch once a device, not by area, so the halves and the
-* longer L each cut that term. Wider pairs decided faster at 0.7 V common
-* mode and vddh 1.08 V, but raised the trip's sigma in the loop at ff_hot
-* (120 / 0.35 um a side: 7.83 mV against 5.90 mV), so 80 / 0.5 um stays
-* (design failure 40).
+* longer L each cut that term.
 XM1A       mid_p      inp        tail       vddh  sg13_lv_pmos w=40u   l=0.5u  ng=8   $ 40 um2 a side, offset
 XM1B       mid_p      inp        tail       vddh  sg13_lv_pmos w=40u   l=0.5u  ng=8
 XM2A       mid_n      inn        tail       vddh  sg13_lv_pmos w=40u   l=0.5u  ng=8
@@ -52,18 +49,10 @@ XM4        latch_n    latch_p    mid_n      vddh  sg13_lv_pmos w=8u    l=0.5u  n
 XM5        latch_p    latch_n    vss        vss   sg13_lv_nmos w=4u    l=0.5u  ng=2   $ under 0.1 V/V to input
 XM6        latch_n    latch_p    vss        vss   sg13_lv_nmos w=4u    l=0.5u  ng=2
 
-* mid nodes equalised, latch nodes reset to vss
-* The mid nodes are shorted together in reset rather than pulled to vss.
-* They then fall only to about a PMOS threshold through the latch PMOS into
-* the reset latch nodes, so evaluation starts there instead of charging them
-* from 0 V first. At 0.7 V common mode and vddh 1.08 V (ss, -20 C) the
-* pair's weak-inversion current had not done that within the clock's high
-* phase; now the extracted comparator decides 0.1 mV there in 19.3 ns. The
-* short removes the last decision's imbalance; two mirrored halves keep
-* mid_p and mid_n loaded alike.
-XMR1       mid_p      clk_b      mid_n      vss   sg13_lv_nmos w=1u    l=0.13u ng=1   $ an NMOS alone equalised as fast as a
-XMR2       mid_n      clk_b      mid_p      vss   sg13_lv_nmos w=1u    l=0.13u ng=1   $ transmission gate at ss, -20 C
-XMR3       latch_p    clk_b      vss        vss   sg13_lv_nmos w=1u    l=0.13u ng=1   $ settles in under 1 ns
+* reset to vss
+XMR1       mid_p      clk_b      vss        vss   sg13_lv_nmos w=1u    l=0.13u ng=1   $ settles in under 1 ns
+XMR2       mid_n      clk_b      vss        vss   sg13_lv_nmos w=1u    l=0.13u ng=1
+XMR3       latch_p    clk_b      vss        vss   sg13_lv_nmos w=1u    l=0.13u ng=1
 XMR4       latch_n    clk_b      vss        vss   sg13_lv_nmos w=1u    l=0.13u ng=1
 
 * ----------------------------------------------------------------------------

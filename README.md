@@ -31,7 +31,7 @@ boundary are still schematics.
 The table gives the specification's rows and the project's main rows at
 each corner, on the six extracted analog blocks and the schematics of the
 top level's wiring and the logic boundary, from the `.ci/run` on a clean
-clone of revision 714f478 with HOME empty (exit 0, 3531 s). The bank
+clone of revision 1f50093 with HOME empty (exit 0, 4167 s). The bank
 code is the model's pick in each run. The rows phase_noise,
 model_agreement and model_frequency come from the model bench, whose
 parameters come from block and tank runs on the same netlists at the same
@@ -44,11 +44,11 @@ corner; the others from transistor runs.
 | frequency at the 20 ps step of whole (MHz) | | 1495.7 | 1497.7 | 1495.4 | |
 | bank code (model) | | 16 | 10 | 23 | |
 | startup (ns) | at most 200 | 17.7 | 18.4 | 17.1 | met |
-| amplitude (mV) | 160 to 240 | 192.2 | 188.2 | 206.7 | met |
-| amplitude_mismatch (mV, 6 samples at tt) | 160 to 240 | 191.3 to 208.8, sigma 6.64 | | | met |
+| amplitude (mV) | 160 to 240 | 192.4 | 188.7 | 206.8 | met |
+| amplitude_mismatch (mV, 6 samples at tt) | 160 to 240 | 191.5 to 209.0, sigma 6.66 | | | met |
 | settle (cycles) | at most 40 | 18 | 18 | 18 | met |
-| power (uW) | at most 500 at tt | 306.4 | (239.2) | (396.6) | met |
-| lo_typical, lo (mV) | at least 150 | 194.2 | 189.3 | 203.2 | met |
+| power (uW) | at most 500 at tt | 306.5 | (239.2) | (396.6) | met |
+| lo_typical, lo (mV) | at least 150 | 194.3 | 189.9 | 203.3 | met |
 | phase_noise (dBc/Hz, estimate) | at most -102 | -109.9 | -111.5 | -108.6 | met |
 | phase_noise_stretch (estimate) | at most -107 | -109.9 | -111.5 | -108.6 | met, gates nothing |
 | model_agreement (%) | at most 10 | 1.32 | 1.90 | 1.25 | met |
@@ -72,7 +72,11 @@ its inputs through the detector's measured output (5.5 kOhm and its
 0.49 pF hold capacitor); there the comparator does not fire at 0.7 V common
 mode at ss_cold, where its PMOS pair has about 0.35 V of gate drive, and it
 decides 1 mV right up to 0.65 V (design failure 37). In the loop det sits
-near 0.44 V at ss_cold. The project's kit-rule script finds no LU.b or
+near 0.44 V at ss_cold. Mid nodes equalised in reset (19.3 ns there) and
+wider pairs (10.2 to 13.0 ns) were drawn and tried: the wider pairs raised
+the trip's sigma at ff_hot to 7.7 to 8.5 mV, and the equaliser left the mid
+nodes defined by leakage alone with the clock held low, where the tuning
+bench's operating point failed in CI (design failures 39, 40 and 42). The project's kit-rule script finds no LU.b or
 wide-line spacing fault in the six blocks. The frequency row reads the
 settled tank at the calibrated codes at 2.5 ps, and the 20 ps step of the
 whole run reads 4.5 to 4.7 MHz lower. The crossings of the ranges are
@@ -85,7 +89,7 @@ is above the trip at the three cold crossings with fast passives and stays
 on the pending list. At that hot crossing ``whole`` gives an LO of
 160.5 mV.
 
-The `.ci/run` of revision 714f478 took 3531 s (58.9 min) on 8 cores, over
+The `.ci/run` of revision 1f50093 took 4167 s (69.5 min) on 8 cores, over
 the 30 min aim (listed as ci_time). Every configuration passed or was OPEN
 with only pending rows failing: the main configuration 48 of 51 spec items
 (loop_trip, comparator_negative and comparator_delay open), faults 4 of 4,
@@ -97,17 +101,21 @@ time:
 
 | Configuration | CPU (core-minutes) | Wall (min) |
 |---|---|---|
-| oscillator (main) | 366.3 | 58.4 |
-| crossings | 44.4 | 13.4 |
-| osc_comparator | 4.5 | 4.3 |
-| osc_peak_detector | 4.5 | 3.2 |
-| osc_buffer | 1.8 | 2.1 |
-| osc_tail_dac | 0.8 | 0.9 |
-| osc_cap_bank | 0.4 | 0.6 |
-| osc_core | 0.3 | 0.7 |
-| all | 423.0 | 58.9 for the CI run |
+| oscillator (main) | 428.3 | 69.5 |
+| crossings | 60.7 | 18.1 |
+| osc_peak_detector | 5.6 | 4.0 |
+| osc_comparator | 5.2 | 5.2 |
+| osc_buffer | 2.3 | 2.7 |
+| osc_tail_dac | 1.0 | 1.1 |
+| osc_cap_bank | 0.5 | 0.8 |
+| osc_core | 0.4 | 0.9 |
+| all | 504.0 | 69.5 for the CI run |
 
-The 423 core-minutes fill 8 cores for 53 min however they are packed.
+The same benches took 423 core-minutes in the CI run of revision 714f478
+(58.9 min), before whole's tolerances were loosened; the rise was not
+measured apart and is not explained.
+
+The 504 core-minutes fill 8 cores for 63 min however they are packed.
 Within the main configuration, runs alone on an idle core give about
 158 core-minutes for the 93 trip runs (1.7 min each) and about 130 for
 the nine `whole` runs (14.5 min each, of which its deck 13.0): these two
@@ -117,12 +125,14 @@ the trip bench). Netlists with parallel fingers joined were 3.6 times
 faster but draw the kit's mismatch once a group, which raised the trip's
 sigma at tt from 4.91 to 7.8 mV, so they are not used (design failures 35
 and 36). `whole` with its model part and fine-step window takes about
-14.5 min of CPU at tt, over the plan's 7 min (whole_time). The detector
+14.5 min of CPU at tt, over the plan's 7 min (whole_time); its deck now
+runs with abstol 0.1 nA and vntol 10 uV, which took about 16 % off it with
+its figures within 0.15 mV (design failure 41). The detector
 bench now runs at 40 ps trapezoidal steps (a third of its former CPU, trip
 within 0.07 mV).
 
-Revisions after 714f478 change only this README, the datasheet, the
-review table and the pending reasons; CI was not run on them.
+Revisions after 1f50093 change only this README, the pending reasons and
+notes; CI was not run on them.
 
 The datasheet (doc/datasheet.rst) holds the block rows at each corner, the
 pins, the layout and the plots. Open items are listed in signoff/pending,

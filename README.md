@@ -76,8 +76,8 @@ near 0.44 V at ss_cold. Mid nodes equalised in reset (19.3 ns there) and
 wider pairs (10.2 to 13.0 ns) were drawn and tried: the wider pairs raised
 the trip's sigma at ff_hot to 7.7 to 8.5 mV, and the equaliser left the mid
 nodes defined by leakage alone with the clock held low, where the tuning
-bench's operating point failed in CI (design failures 39, 40 and 42). The project's kit-rule script finds no LU.b or
-wide-line spacing fault in the six blocks. The frequency row reads the
+bench's operating point failed in CI (design failures 39, 40 and 42). The
+project's kit-rule script finds no LU.b or wide-line spacing fault in the six blocks. The frequency row reads the
 settled tank at the calibrated codes at 2.5 ps, and the 20 ps step of the
 whole run reads 4.5 to 4.7 MHz lower. The crossings of the ranges are
 recorded in doc/crossings.rst (make crossings on the six extracted blocks,
@@ -126,8 +126,10 @@ faster but draw the kit's mismatch once a group, which raised the trip's
 sigma at tt from 4.91 to 7.8 mV, so they are not used (design failures 35
 and 36). `whole` with its model part and fine-step window takes about
 14.5 min of CPU at tt, over the plan's 7 min (whole_time); its deck now
-runs with abstol 0.1 nA and vntol 10 uV, which took about 16 % off it with
-its figures within 0.15 mV (design failure 41). The detector
+runs with abstol 0.1 nA and vntol 10 uV, which moved its figures by at
+most 0.15 mV and took 654 s of CPU with the other cores busy against 781 s
+alone; the gain was not measured on an idle core (design failure 41). The
+detector
 bench now runs at 40 ps trapezoidal steps (a third of its former CPU, trip
 within 0.07 mV).
 

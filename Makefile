@@ -6,7 +6,9 @@ CORNER  ?= tt
 PYTHON  ?= python3
 BUILD   := build
 
-.PHONY: all logic logic-bench logic-model layout whole bench drift sweep crossings test clean
+.SECONDARY:
+
+.PHONY: all logic logic-bench logic-model layout joined whole bench bench-fingers drift sweep crossings test clean
 
 all: logic
 
@@ -44,23 +46,55 @@ $(BUILD)/gds/%.gds: layout/%.py
 	TMPDIR=$(abspath $(BUILD))/tmp/$* klayout -zz -rd output=$@ -r $<
 
 # ----------------------------------------------------------------------------
+# Extracted netlists with DC fingers joined
+# ----------------------------------------------------------------------------
+# Magic's netlist of each block (the finger view) goes to build/fingers, and
+# the netlist that the main configuration simulates to build/joined. Devices
+# with a gate, drain or source on a kept net stay finger by finger: the
+# tank, tail and LO, and the iref diode, whose mismatch moves the detector's
+# threshold. The kit draws a device's length and width deviation once an
+# instance, so the detector, whose DC devices set the trip's offset and
+# threshold, is simulated finger by finger from signoff's own extraction,
+# as are the core, bank and comparator, whose devices see the tank, a clock
+# or the latch (design failure 44).
+JOINED := osc_tail_dac osc_buffer
+KEEP_osc_tail_dac := tail iref
+KEEP_osc_buffer   := tank_p tank_n lo_p lo_n
+
+joined: $(JOINED:%=$(BUILD)/joined/%.spice)
+
+# Each block is extracted through its own configuration, into a report
+# folder of its own, so that a running sign-off of that block is not emptied.
+$(BUILD)/fingers/%.spice: $(BUILD)/gds/%.gds ip/%.spice signoff/%.toml
+	mkdir -p $(dir $@)
+	signoff extract signoff/$*.toml $* --to $(BUILD)/fingers --out $(BUILD)/extract/$* > /dev/null
+
+$(BUILD)/joined/%.spice: $(BUILD)/fingers/%.spice ip/join_fingers.py
+	mkdir -p $(dir $@)
+	$(PYTHON) ip/join_fingers.py --keep "$(KEEP_$*)" $< $@
+
+# ----------------------------------------------------------------------------
 # Runs while designing
 # ----------------------------------------------------------------------------
-whole: logic
+whole: logic joined
 	signoff sim $(CONFIG) whole --corner $(CORNER)
 
-bench: logic
+bench: logic joined
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# the same bench on Magic's netlists, a finger a device
+bench-fingers: logic joined
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) -D view=fingers --out $(BUILD)/signoff/fingers
+
 # stored code 10 C either side of the calibration at tt, recorded in the datasheet
-drift: logic layout
+drift: logic layout joined
 	mkdir -p $(BUILD)/drift
 	signoff sim $(CONFIG) drift --corner tt --samples 0 --out $(BUILD)/signoff/drift \
 	  > $(BUILD)/drift/drift.txt 2>&1
 	cat $(BUILD)/drift/drift.txt
 
 # model curves against tank runs at the three corners, for doc/plots.py
-sweep: layout
+sweep: layout joined
 	for corner in tt ss_cold ff_hot; do \
 	  signoff sim $(CONFIG) sweep --corner $$corner --samples 0 \
 	    --out $(BUILD)/signoff/sweep_$$corner > $(BUILD)/sweep_$$corner.txt 2>&1 & \
@@ -68,7 +102,7 @@ sweep: layout
 	cat $(BUILD)/sweep_*.txt
 
 # model amplitudes for the logic bench, from the model at the three corners
-logic-model: layout
+logic-model: layout joined
 	for corner in tt ss_cold ff_hot; do \
 	  signoff sim $(CONFIG) model --corner $$corner --samples 0 \
 	    --out $(BUILD)/signoff/m_$$corner || exit 1; \
@@ -84,7 +118,7 @@ CROSSING_BENCHES := core dac bank buffer detector comparator trip range step tun
 
 crossings: $(CROSSINGS:%=$(BUILD)/crossings/%.txt)
 
-$(BUILD)/crossings/%.txt: logic layout
+$(BUILD)/crossings/%.txt: logic layout joined
 	mkdir -p $(dir $@)
 	cp signoff/crossings.toml $(BUILD)/crossings/x_$*.toml
 	rm -f $@.part
@@ -97,28 +131,37 @@ $(BUILD)/crossings/%.txt: logic layout
 # ----------------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------------
-# The configurations run side by side at one priority, and each log is
-# printed when all have ended. Each log ends with its configuration's CPU
-# time, its simulators' included, and its wall time, for the core-minute
-# budget in the README. (Under nice the crossings' range runs were starved
-# past signoff's 30 min time-out, design failure 38.)
-CONFIGS = $(filter-out %.limits.toml %.inc.toml,$(wildcard signoff/*.toml))
+# The main configuration runs beside a lane that takes the others one after
+# another, longest first, and the two lanes' -j add up to the cores, so the
+# simulators side by side never outnumber them. Each log ends with its
+# configuration's CPU time, its simulators' included, and its wall time,
+# for the core-minute budget in the README. Every configuration runs at one
+# priority, because under nice the crossings' range runs were starved past
+# signoff's time-out (design failure 38).
+CORES       := $(shell nproc)
+MAIN_CORES  := $(shell echo $$(( $(CORES) * 3 / 4 > 0 ? $(CORES) * 3 / 4 : 1 )))
+LANE_CORES  := $(shell echo $$(( $(CORES) - $(MAIN_CORES) > 0 ? $(CORES) - $(MAIN_CORES) : 1 )))
+CONFIGS      = $(filter-out %.limits.toml %.inc.toml,$(wildcard signoff/*.toml))
+MAIN_CONFIG := signoff/oscillator.toml
+LANE_ORDER  := crossings osc_peak_detector osc_comparator osc_buffer osc_tail_dac \
+               osc_cap_bank osc_core
+LANE_CONFIGS = $(LANE_ORDER:%=signoff/%.toml) \
+               $(filter-out $(MAIN_CONFIG) $(LANE_ORDER:%=signoff/%.toml),$(CONFIGS))
 
-test: logic layout
+test: logic layout joined
 	$(PYTHON) -m pytest -q
 	mkdir -p $(BUILD)/logs
-	status=0; pids=""; \
-	for config in $(CONFIGS); do \
-	  log=$(BUILD)/logs/$$(basename $$config .toml).log; \
-	  ( start=$$(date +%s); \
-	    /usr/bin/time -f "cpu time %U s user, %S s system" -o $$log.cpu \
-	      signoff run $$config > $$log 2>&1; rc=$$?; \
-	    cat $$log.cpu >> $$log; \
-	    echo "wall time $$(( $$(date +%s) - start )) s" >> $$log; exit $$rc ) & \
-	  pids="$$pids $$!"; \
-	done; \
-	for pid in $$pids; do wait $$pid || status=1; done; \
-	for config in $(CONFIGS); do \
+	run() { \
+	  log=$(BUILD)/logs/$$(basename $$1 .toml).log; start=$$(date +%s); \
+	  /usr/bin/time -f "cpu time %U s user, %S s system" -o $$log.cpu \
+	    signoff run -j $$2 $$1 > $$log 2>&1; rc=$$?; \
+	  cat $$log.cpu >> $$log; \
+	  echo "wall time $$(( $$(date +%s) - start )) s" >> $$log; return $$rc; }; \
+	status=0; \
+	run $(MAIN_CONFIG) $(MAIN_CORES) & main=$$!; \
+	for config in $(LANE_CONFIGS); do run $$config $(LANE_CORES) || status=1; done; \
+	wait $$main || status=1; \
+	for config in $(MAIN_CONFIG) $(LANE_CONFIGS); do \
 	  echo "==== signoff run $$config"; \
 	  cat $(BUILD)/logs/$$(basename $$config .toml).log; \
 	done; \

@@ -37,10 +37,7 @@ CTP      tank_p   0        {tank_cap}
 CTN      tank_n   0        {tank_cap}
 ITP      tank_p   0        {tank_current}
 ITN      tank_n   0        {tank_current}
-* The drive stops once the decision's clock phase has ended, so the tank
-* rings down while the held decision waits for the next rising edge.
-Vgate    gate     0        pwl(0 1 44.5n 1 45n 0)
-BDRIVE   tank_p   tank_n   I = {drive} * sin(2 * pi * 1.5g * time) * v(gate)
+BDRIVE   tank_p   tank_n   I = {drive} * sin(2 * pi * 1.5g * time)
 IPROBE   tank_p   tank_n   dc 0 ac 1
 
 * ----------------------------------------------------------------------------
@@ -94,29 +91,56 @@ let bracket_high = high
 * Bisection on the drive
 * ----------------------------------------------------------------------------
 * The decision falls at the gated edge at 18 ns, after the tank has settled
-* for eight envelope time constants and det for eight of its own. comp is
-* read at the next rising edge, 50 ns later, as the logic reads it, because
-* the StrongARM decides only while its clock is high and the hold latch
-* keeps the decision through the low phase.
+* for eight envelope time constants. det is still settling there, by about
+* 0.5 mV/ns of det - ref at tt, so the edge stays where the trip was
+* centred. A trial first runs 10 ns into the clock's high phase. When one
+* of the StrongARM's output inverters is low by then, the latch has
+* resolved and comp is read there. Otherwise the trial runs again to the
+* clock's fall at 43.5 ns, the end of the decision window, and comp is read
+* as the clock falls. The hold latch's keeping of the decision until the
+* logic reads it, at the next rising edge, is judged by the comparator
+* bench.
 let amp_low = 0
 let amp_high = 0
 let error_low = 0
 let error_high = 0
 let trial = 0
+let reruns = 0
 while trial < 6
   let value = (low + high) / 2
   alterparam drive = $&value
   reset
-  tran 40p 69n 0 40p
+  tran 40p 28n 0 40p
   let diff = v(tank_p) - v(tank_n)
   meas tran diff_pp pp diff from=9n to=18n > /dev/null
   let gap = v(det) - v(ref)
   meas tran gap_mean avg gap from=12n to=17.8n > /dev/null
   meas tran rail find v(vddh) at=1n > /dev/null
-  let half = rail / 2
-  meas tran level find v(comp) when v(clk_ref)=half rise=2 > /dev/null
   meas tran threshold avg v(xdetector.threshold) from=12n to=17.8n > /dev/null
   meas tran core avg v(vdd) from=12n to=17.8n > /dev/null
+  meas tran set_level find v(xcompare.set_b) at=27.9n > /dev/null
+  meas tran reset_level find v(xcompare.reset_b) at=27.9n > /dev/null
+  meas tran level find v(comp) at=27.9n > /dev/null
+  let resolved = (set_level lt rail / 10) | (reset_level lt rail / 10)
+  if not resolved
+    set amp_text = "$&diff_pp"
+    set gap_text = "$&gap_mean"
+    set threshold_text = "$&threshold"
+    set core_text = "$&core"
+    set rail_text = "$&rail"
+    reset
+    tran 40p 44n 0 40p
+    let half = $rail_text / 2
+    meas tran level find v(comp) when v(clk_ref)=half fall=1 > /dev/null
+    let diff_pp = $amp_text
+    let gap_mean = $gap_text
+    let threshold = $threshold_text
+    let core = $core_text
+    let rail = $rail_text
+    set rerun_text = 1
+  else
+    set rerun_text = 0
+  end
   set amp_text = "$&diff_pp"
   set level_text = "$&level"
   set rail_text = "$&rail"
@@ -129,6 +153,7 @@ while trial < 6
   let above = $level_text gt $rail_text / 2
   let gap = $gap_text
   let threshold_mv = ($threshold_text - $core_text) * 1000
+  let reruns = reruns + $rerun_text
   echo "trial $&trial drive $&value amplitude $&amplitude above $&above"
   if above
     let high = value
@@ -169,5 +194,6 @@ echo "unload_pct = $&unload"
 echo "offset_at_trip_mv = $&offset"
 echo "threshold_mv = $&threshold_mv"
 echo "bracket_position = $&position"
+echo "trials_rerun = $&reruns"
 .endc
 .end

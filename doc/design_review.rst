@@ -387,7 +387,98 @@ analog macro and its sleep state found the cases below.
        ss_hot_wcs gave an LO of 161.0 mV with the drawn buffer (signoff
        sim of revision 9e065dd, detector and comparator still schematic).
 
-6. Departures from the plan
+6. Review of the drawn analog
+-----------------------------
+
+A review of the landed design with all six blocks drawn found the cases
+below, from a ``.ci/run`` on a clean clone, the trip bench in both netlist
+views and fresh mismatch draws of ``whole`` at two crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R23
+     - ``.ci/run`` on a clean clone failed after 112.6 min on 8 cores: the
+       eight configurations ran side by side at a load of 16 to 29, and
+       signoff's time-out ended six of the nine ``whole`` runs.
+     - CI red, nothing lands
+     - The DC devices' fingers are joined (R24), each trip trial ends with
+       its decision window, and the main configuration and a lane of the
+       others run side by side with -j adding up to the cores (design
+       failure 43).
+     - CI_RUN_R23
+   * - R24
+     - Every finger joined as one ng instance reads another circuit, since
+       the kit's PSP gives it 4.5 % less gate capacitance.
+     - the faster netlist reads another circuit
+     - Only devices with no gate, drain or source on the tank, tail, LO,
+       det, ref, a clock or the latch are joined (ip/join_fingers.py, make
+       joined), in the DAC, detector and buffer; the finger view stays as
+       ``make bench-fingers``.
+     - tests/cases/test_join_fingers.py; the comparison of both views in
+       the datasheet, section 11 (trip at three corners, ``whole`` at tt,
+       the trip's sigma at tt).
+   * - R25
+     - At the three cold crossings with fast passives the search ends at
+       code 0 or 1, where the DAC's step is 11.7 %; one fresh mismatch
+       sample of ``whole`` at ff_cold_bcs gave 231.6 mV, over the
+       crossings' aim of 225 mV.
+     - eats the amplitude margin
+     - Not repaired yet: a finer bottom for the search comes with the
+       frequency-locked calibration, where the amplitude search runs twice.
+     - open, listed as crossings:spec:code0_below_trip in signoff/pending.
+
+7. Review of the plan for the frequency-locked calibration
+-----------------------------------------------------------
+
+A review of the plan for the frequency-locked calibration and the fine
+varactor bank found the cases below. None of it is built yet, and the whole
+stage stands as fll in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 34 20
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - P11
+     - A bank search at tail code 31 ends several bank steps off, because
+       one tail code pulls the frequency by about half a bank step at 85 C
+       with wcs passives.
+     - Amplitude search at the preset bank code, bank search at that tail
+       code, amplitude search again, then the fine search.
+     - open (fll)
+   * - P12
+     - A rippling divider and a counter sampled at one reference edge read
+       eight LO cycles short in one window of three to five.
+     - A window gate retimed into the LO's domain; divider and counter
+       read while they stand still; the count bench steps the reference
+       edge across one divider period.
+     - open (fll)
+   * - P13
+     - A run at 20 ps counts the integrator's frequency, 0.30 % low.
+     - Every counting run at 5 ps, checked once by halving.
+     - open (fll)
+   * - P14
+     - The whole sequence on transistors is some 3 million steps at 5 ps.
+     - CI holds a short count deck, tank runs for the model and the logic
+       bench on that model; the runs from reset are recorded make targets.
+     - open (fll)
+   * - P15
+     - A 5-bit fine bank spans less than the bank search's residual and
+       one tail code's pull either side.
+     - A 6-bit fine bank, each row the sum of its terms.
+     - open (fll)
+
+8. Departures from the plan
 ---------------------------
 
 The following departures were made while designing. Each keeps the plan's

@@ -528,3 +528,45 @@ the speed would need a new device, its drawing and the trip's sigma
 measured again, which did not fit this stage; the comparator went back to
 its mid nodes reset to vss (revision 7c0cf80), and comparator_delay and
 comparator_negative stay open at ss_cold as before.
+
+43. CI past its time-out on a clean clone
+-----------------------------------------
+
+The ``.ci/run`` of the landed revision 850ee1c, on a clean clone with HOME
+empty on 8 cores, failed after 112.6 min. The eight configurations started
+side by side, each ``signoff run`` with a job for every core, so 16 to 29
+processes shared the 8 cores. The first eight ``whole`` runs had about
+25 min of CPU each after 36 min of wall time, and signoff's 45 min time-out
+ended six of the nine, so nine rows of the main configuration gave no
+value. The same benches had passed in 69.5 min (revision 1f50093), 58.9
+min (714f478) and 86.7 min (9ba9dbc), each time over the 30 min aim, since
+the extracted blocks held about 600 MOS devices in ``whole`` and 400 in
+the trip bench, a finger each, and the main configuration alone used 366
+to 428 core-minutes. The fingers of the DAC's and buffer's DC devices are
+now joined (entry 44), each trip trial ends once the StrongARM has
+resolved, 10 ns into the clock's high phase, or else at the end of that
+phase (28 or 44 ns against 69 ns), and the main configuration runs with 6
+jobs beside one lane of 2 that takes the other configurations in turn, so
+the simulators never outnumber the cores.
+
+44. Joined detector and the trip's sigma
+----------------------------------------
+
+With the fingers of every DC device joined in the DAC, detector and buffer
+(the detector's 99 MOS devices to 31), the nominal figures held (trip
+186.501 mV at tt as finger by finger, 180.87 and 192.08 mV at ss_cold and
+ff_hot; ``whole`` at tt 192.25 against 192.35 mV, same codes), but 30
+trip samples read a sigma of 6.58, 5.68 and 8.25 mV at tt, ss_cold and
+ff_hot against 4.91, 4.60 and 5.57 mV finger by finger, and the 3-sigma
+range at ff_hot reached 214.4 mV, over the 213.8 mV row. Each view draws
+other dies, and the sigma of 30 samples has a standard error of about
+13 %, but two more draws with the detector finger by finger gave 4.96 mV
+at tt each. The kit draws a device's length and width deviation once an
+instance, so a joined group shares one; by the kit's 2 nm of length that
+moves the detector's mirrors and sinks by about 0.1 %, too little to
+explain the rise, and which device's joining raises it was not isolated.
+The detector's DC devices set the trip's offset and threshold, so the
+detector is simulated finger by finger, and the DAC's iref diode, whose
+mismatch moves the threshold, stays apart too. The DAC's units and the
+buffer's sinks and switches are joined. A run of 60 samples in each view,
+started at tt, was stopped unfinished when this view was dropped.

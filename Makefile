@@ -133,13 +133,15 @@ $(BUILD)/crossings/%.txt: logic layout joined
 # ----------------------------------------------------------------------------
 # The main configuration runs beside a lane that takes the others one after
 # another, longest first, and the two lanes' -j add up to the cores, so the
-# simulators side by side never outnumber them. Each log ends with its
+# simulators side by side never outnumber them. With 6 and 2 jobs on 8
+# cores the lane ended after 16 min and the main configuration after 30, so
+# the lane has one core in eight. Each log ends with its
 # configuration's CPU time, its simulators' included, and its wall time,
 # for the core-minute budget in the README. Every configuration runs at one
 # priority, because under nice the crossings' range runs were starved past
 # signoff's time-out (design failure 38).
 CORES       := $(shell nproc)
-MAIN_CORES  := $(shell echo $$(( $(CORES) * 3 / 4 > 0 ? $(CORES) * 3 / 4 : 1 )))
+MAIN_CORES  := $(shell echo $$(( $(CORES) * 7 / 8 > 0 ? $(CORES) * 7 / 8 : 1 )))
 LANE_CORES  := $(shell echo $$(( $(CORES) - $(MAIN_CORES) > 0 ? $(CORES) - $(MAIN_CORES) : 1 )))
 CONFIGS      = $(filter-out %.limits.toml %.inc.toml,$(wildcard signoff/*.toml))
 MAIN_CONFIG := signoff/oscillator.toml

@@ -70,7 +70,8 @@ tt, and the mismatch of section 6 comes on top of it.
 The table gives the figures of the bench ``whole`` at each corner, at the
 bank code that the model's frequency part picks in the same run, on the six
 extracted blocks (transistors), from the ``.ci/run`` on a clean clone of
-revision 714f478 with HOME empty. The amplitude, LO and power are read 220
+revision 6e0861d with HOME empty, with the DAC and buffer simulated with
+their DC fingers joined (section 11). The amplitude, LO and power are read 220
 to 320 ns after the wake-up, when the wake-up's overshoot of about 18 % has
 decayed.
 
@@ -79,15 +80,15 @@ Figure                         Limit           tt        ss_cold   ff_hot
 =============================  ==============  ========  ========  ========
 Bank code (model)                              16        10        23
 Frequency, model (MHz)                         1501.0    1502.4    1499.6
-Frequency (MHz)                1491 to 1509    1500.3    1502.4    1499.9
-Frequency at 5 ps (MHz)                        1500.1    1502.2    1499.7
+Frequency (MHz)                1491 to 1509    1500.4    1502.4    1500.0
+Frequency at 5 ps (MHz)                        1500.1    1502.2    1499.8
 Frequency at 20 ps (MHz)                       1495.7    1497.7    1495.4
-Differential amplitude (mV)    160 to 240      192.2     188.2     206.7
+Differential amplitude (mV)    160 to 240      192.3     188.6     206.6
 Start-up from 1 mV (ns)        at most 200     17.7      18.4      17.1
 Settle (reference cycles)      at most 40      18        18        18
 Tail code                                      8         4         14
-Power after calibration (uW)   at most 500     306.4     (239.2)   (396.6)
-LO differential peak (mV)      at least 150    194.2     189.3     203.2
+Power after calibration (uW)   at most 500     306.5     (239.6)   (396.6)
+LO differential peak (mV)      at least 150    194.3     189.9     203.2
 =============================  ==============  ========  ========  ========
 
 Power in parentheses lies outside its row, which holds at tt. The
@@ -121,20 +122,20 @@ The calibrated code is the lowest whose amplitude reaches 187.5 mV x 1.03,
 the loop's trip raised by the unloading when det_en falls. The amplitude
 is judged against the transistors 2 and 4 codes either side of the fit
 code. The table gives the bench's figures at each corner, from the
-``.ci/run`` of revision 714f478, on the six extracted blocks.
+``.ci/run`` of revision 6e0861d, on the six extracted blocks.
 
 =================================  ========  ========  ========
 Figure                             tt        ss_cold   ff_hot
 =================================  ========  ========  ========
 Bank code                          16        10        23
 Predicted frequency (MHz)          1501.0    1502.4    1499.6
-Error over half a bank step        0.37      0.77      0.18
+Error over half a bank step        0.38      0.78      0.17
 Fit tail code                      9         5         13
-Scale k                            1.310     1.346     1.278
+Scale k                            1.308     1.344     1.276
 R_p a side (Ohm)                   921.0     1096.4    773.3
 Loaded Q                           9.77      11.62     8.21
 Calibrated code, model             8         5         13
-Amplitude error, worst (%)         1.32      1.90      1.25
+Amplitude error, worst (%)         1.23      1.82      1.18
 Noise factor F                     2.14      2.39      2.04
 Phase noise at 1 MHz, estimate     -109.9    -111.5    -108.6
 =================================  ========  ========  ========
@@ -169,17 +170,18 @@ is outside the codes judged there.
 The calibrated amplitude's spread is judged by the trip bench (tail DAC
 for nbias, detector and comparator, all extracted, on a driven tank) at 30
 fixed-seed samples at each corner, and by six samples of ``whole`` at tt.
-The table gives the figures of the ``.ci/run`` of revision 714f478. The
+The table gives the figures of the ``.ci/run`` of revision 6e0861d, with
+the detector finger by finger and the DAC's units joined (section 11). The
 3-sigma range is the mean plus and minus three sample sigmas.
 
 ===============================  ==============  ========  ========  ========
 Figure                           Limit           tt        ss_cold   ff_hot
 ===============================  ==============  ========  ========  ========
 Trip, nominal (mV)               185 to 190      186.5     180.9     192.1
-Trip, mean of 30 samples (mV)                    186.6     180.3     192.0
-Trip sigma (mV)                  at most 6.8     4.91      4.60      5.57
-Trip, 3-sigma range (mV)         155.3 to 213.8  171.9     166.5     175.3
-                                                 to 201.4  to 194.1  to 208.7
+Trip, mean of 30 samples (mV)                    187.0     180.4     192.9
+Trip sigma (mV)                  at most 6.8     4.96      4.32      6.04
+Trip, 3-sigma range (mV)         155.3 to 213.8  172.1     167.4     174.7
+                                                 to 201.9  to 193.4  to 211.0
 ===============================  ==============  ========  ========  ========
 
 The sigma row is held at tt and ss_cold, and the 3-sigma row at every
@@ -206,8 +208,10 @@ group once, 30 trip samples at tt read a sigma of 7.8 mV against 4.91 mV
 (the trip decks of the CI run of revision 9ba9dbc, run again on joined
 netlists, design failure 35).
 Six samples of
-``whole`` at tt give 191.3 to 208.8 mV with a sample sigma of 6.64 mV,
-within the 7 mV aim; five settle on code 8 and one on code 9.
+``whole`` at tt give 192.4 to 211.4 mV with a sample sigma of 7.88 mV,
+over the 7 mV aim of the plan; three settle on code 8 and three on code 9.
+In the CI run of revision 1f50093, every block finger by finger, they gave
+191.5 to 209.0 mV with a sigma of 6.66 mV; the two views draw other dies.
 
 7. Crossings
 ------------
@@ -341,3 +345,87 @@ three corners, single ``signoff sim`` runs of the working tree that became
 revision 3ca40f9, with the detector, comparator and buffer still
 schematics and the model fitted at the 20 ps step. They were not made
 again for the drawn blocks.
+
+11. Simulation views
+--------------------
+
+Magic extracts every finger of a drawn block as a device. The main
+configuration and the crossings simulate the tail DAC and the buffer with
+the fingers of their DC devices joined into one instance each (w summed,
+ng the finger count, junction areas and perimeters summed, every
+capacitor kept), written by ip/join_fingers.py from signoff's extraction
+(``make joined``) and matched against the schematic by signoff. A device
+with a gate, drain or source on the tank, the tail or the LO stays finger
+by finger, because the kit's PSP gives an ng instance about 4.5 % less gate
+capacitance than its fingers apart, and so does the DAC's iref diode,
+whose mismatch moves the detector's threshold. The detector, core, bank
+and comparator are simulated finger by finger, and each block's own
+configuration simulates Magic's netlist. ``make bench-fingers BENCH=name``
+runs a bench with every block finger by finger.
+
+The device counts are listed below.
+
+=================  ===============  ==============
+Netlist            Finger by finger  Simulated
+=================  ===============  ==============
+osc_tail_dac       163              24
+osc_buffer         64               8
+``whole``          616              421
+=================  ===============  ==============
+
+The counts of ``whole`` include the 134 devices of the kit cells. The
+table below compares the two views, from ``signoff sim`` runs. The trip
+was run with ``-D view=fingers`` on the working tree that became revision
+5ffa8f1, whose trials read comp as the clock falls, and in the simulated
+view at revision 4debeaa, whose trials read it once the StrongARM has
+resolved; the simulated view gave the same trips with both reads.
+``whole`` was run at tt on revision 850ee1c and on the working tree that
+became revision 6e0861d.
+
+===============================  ================  ==========
+Figure                           Finger by finger  Simulated
+===============================  ================  ==========
+Trip at tt (mV)                  186.501           186.501
+Trip at ss_cold (mV)             180.87            180.870
+Trip at ff_hot (mV)              192.08            192.079
+Unloading at tt (%)              2.0936            2.0936
+``whole`` amplitude (mV)         192.35            192.25
+``whole`` frequency (MHz)        1500.324          1500.35
+``whole`` LO (mV)                194.31            194.25
+``whole`` power (uW)             306.50            306.49
+``whole`` start-up (ns)          17.73             17.73
+Codes, bank and tail             16, 8             16, 8
+Trip sigma at tt, 30 samples     4.91              4.96
+===============================  ================  ==========
+
+The two views draw other dies in their mismatch samples. With the
+detector's DC devices joined too, 30 trip samples read 6.58, 5.68 and
+8.25 mV at tt, ss_cold and ff_hot, and the 3-sigma end at ff_hot 214.4 mV,
+over its row (design failure 44), so the detector stays finger by finger.
+The sigmas of the simulated view differ from the finger view's by less
+than a quarter, so no 60-sample runs were made.
+
+The CPU time of each bench at tt, with every block finger by finger
+(revision 850ee1c) and as now simulated, is listed below. Each figure is
+one ``signoff sim`` run, including signoff's own preparation, on the 8
+cores shared with two to eight other runs, so the figures are not those of
+an idle core. The trip bench's trials were also shortened (design review, R23),
+and ``detector`` runs its three temperatures side by side.
+
+=============  ==========  ==========
+Bench          Before (s)  After (s)
+=============  ==========  ==========
+whole          761         506
+trip           71.5        35.8
+range          108.4       75.0
+step           103.9       54.1
+tuning         86.6        60.0
+model          107.5       50.6
+detector       90.4        83.5
+comparator     63.5        65.7
+control        133.4       134.4
+buffer         27.5        5.7
+dac            11.8        4.4
+bank           3.2         3.2
+core           2.9         2.7
+=============  ==========  ==========

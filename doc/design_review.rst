@@ -412,7 +412,10 @@ views and fresh mismatch draws of ``whole`` at two crossings.
        its decision window, and the main configuration and a lane of the
        others run side by side with -j adding up to the cores (design
        failure 43).
-     - CI_RUN_R23
+     - ``.ci/run`` on a clean clone of revision 6e0861d: exit 0 in 1828 s,
+       180.8 core-minutes, each bench's slowest run under half its
+       time-out (``whole`` 10.0 of 45 min); open as ci_time while over
+       30 min.
    * - R24
      - Every finger joined as one ng instance reads another circuit, since
        the kit's PSP gives it 4.5 % less gate capacitance.

@@ -545,9 +545,12 @@ the trip bench, a finger each, and the main configuration alone used 366
 to 428 core-minutes. The fingers of the DAC's and buffer's DC devices are
 now joined (entry 44), each trip trial ends once the StrongARM has
 resolved, 10 ns into the clock's high phase, or else at the end of that
-phase (28 or 44 ns against 69 ns), and the main configuration runs with 6
-jobs beside one lane of 2 that takes the other configurations in turn, so
-the simulators never outnumber the cores.
+phase (28 or 44 ns against 69 ns), and the main configuration runs beside
+one lane that takes the other configurations in turn, with jobs that add
+up to the cores. With 6 jobs and a lane of 2, the clean-clone ``.ci/run``
+of revision 6e0861d passed in 1828 s, the main configuration taking 1801 s
+and the lane 985 s, so the lane now has one core and the main
+configuration seven.
 
 44. Joined detector and the trip's sigma
 ----------------------------------------

@@ -404,28 +404,3 @@ detector's DC devices joined too, 30 trip samples read 6.58, 5.68 and
 over its row (design failure 44), so the detector stays finger by finger.
 The sigmas of the simulated view differ from the finger view's by less
 than a quarter, so no 60-sample runs were made.
-
-The CPU time of each bench at tt, with every block finger by finger
-(revision 850ee1c) and as now simulated, is listed below. Each figure is
-one ``signoff sim`` run, including signoff's own preparation, on the 8
-cores shared with two to eight other runs, so the figures are not those of
-an idle core. The trip bench's trials were also shortened (design review, R23),
-and ``detector`` runs its three temperatures side by side.
-
-=============  ==========  ==========
-Bench          Before (s)  After (s)
-=============  ==========  ==========
-whole          761         506
-trip           71.5        35.8
-range          108.4       75.0
-step           103.9       54.1
-tuning         86.6        60.0
-model          107.5       50.6
-detector       90.4        83.5
-comparator     63.5        65.7
-control        133.4       134.4
-buffer         27.5        5.7
-dac            11.8        4.4
-bank           3.2         3.2
-core           2.9         2.7
-=============  ==========  ==========

@@ -377,7 +377,8 @@ analog macro and its sleep state found the cases below.
        time-out (design failure 38). Netlists
        with joined fingers were 3.6 times faster but changed the
        mismatch draws (design failures 35 and 36).
-     - CI time of each landing; open as ci_time and whole_time.
+     - CI time of each landing (design review, R23); whole_time stays
+       open.
    * - P10
      - The LO has 6 % margin at 85 C with slow passives and 0.72/1.08 V,
        and the buffer bench biased from an ideal 10 uA.
@@ -412,10 +413,9 @@ views and fresh mismatch draws of ``whole`` at two crossings.
        its decision window, and the main configuration and a lane of the
        others run side by side with -j adding up to the cores (design
        failure 43).
-     - ``.ci/run`` on a clean clone of revision 6e0861d: exit 0 in 1828 s,
-       180.8 core-minutes, each bench's slowest run under half its
-       time-out (``whole`` 10.0 of 45 min); open as ci_time while over
-       30 min.
+     - ``.ci/run`` on a clean clone of revision 05f50b5: exit 0 in 1789 s,
+       185.6 core-minutes, each bench's slowest run under half its
+       time-out (``whole`` 9.3 of 45 min).
    * - R24
      - Every finger joined as one ng instance reads another circuit, since
        the kit's PSP gives it 4.5 % less gate capacitance.

@@ -394,8 +394,9 @@ mV against 4.91 mV finger by finger. Joined with ng instead of m, the width
 deviation falls below the finger view's and the nominal moved (trip 187.3
 mV, unload 0.96 %), because the model treats fingers of one instance
 otherwise. Neither netlist reads the circuit as drawn, so the blocks stay
-simulated finger by finger and CI keeps the cost (see ci_time in
-signoff/pending).
+simulated finger by finger and CI keeps the cost. Entry 44 joins only
+the DAC's and buffer's DC devices, after which CI met its 30 min (entry
+43).
 
 36. Other ways to a shorter CI
 ------------------------------
@@ -550,7 +551,7 @@ one lane that takes the other configurations in turn, with jobs that add
 up to the cores. With 6 jobs and a lane of 2, the clean-clone ``.ci/run``
 of revision 6e0861d passed in 1828 s, the main configuration taking 1801 s
 and the lane 985 s, so the lane now has one core and the main
-configuration seven.
+configuration seven. The run of revision 05f50b5 then passed in 1789 s.
 
 44. Joined detector and the trip's sigma
 ----------------------------------------

@@ -74,31 +74,60 @@ code0_below_trip. The six samples' sigma of 7.88 mV is over the plan's
 7 mV, against 6.66 mV finger by finger; the two views draw other dies, and
 the trip's 30 samples meet their rows (pending as amplitude_sigma).
 
-The `.ci/run` of revision 6e0861d took 1828 s on 8 cores, the main
-configuration with 6 jobs beside a lane of 2 for the others. The lane
-ended after 985 s, so it now has one core and the main configuration
-seven; CI_FINAL Each configuration's CPU time, its simulators' included,
-and its wall time in that run are listed below.
+The `.ci/run` on a clean clone of revision 05f50b5 with HOME empty took
+1789 s (29.8 min) on 8 cores, with the same figures as the run of 6e0861d
+above. The main configuration runs with 7 jobs beside a lane of one job
+that takes the other configurations in turn; the two ended after 1578 s
+and 1764 s. The margin to the 30 min aim is 11 s, and CI's times move
+between runs and machines. Each configuration's CPU time, its
+simulators' included, and its wall time in that run are listed below.
 
 | Configuration | CPU (core-minutes) | Wall (min) |
 |---|---|---|
-| oscillator (main, 6 jobs) | 151.9 | 30.0 |
-| crossings (2 jobs) | 19.7 | 10.9 |
-| osc_peak_detector | 3.5 | 1.9 |
-| osc_comparator | 3.3 | 2.2 |
-| osc_buffer | 1.4 | 0.9 |
-| osc_tail_dac | 0.5 | 0.3 |
-| osc_cap_bank | 0.3 | 0.2 |
-| osc_core | 0.2 | 0.1 |
-| all | 180.8 | 30.5 for the CI run |
+| oscillator (main, 7 jobs) | 156.5 | 26.3 |
+| crossings (1 job) | 19.4 | 19.6 |
+| osc_peak_detector | 3.5 | 3.6 |
+| osc_comparator | 3.5 | 3.6 |
+| osc_buffer | 1.5 | 1.5 |
+| osc_tail_dac | 0.7 | 0.7 |
+| osc_cap_bank | 0.3 | 0.3 |
+| osc_core | 0.2 | 0.2 |
+| all | 185.6 | 29.8 for the CI run |
+
+With 6 jobs and a lane of 2 (revision 6e0861d) the run took 1828 s, the
+main configuration 1801 s and the lane 985 s.
 
 The landed revision 850ee1c used 504 core-minutes in its own run and failed
 on a clean clone after 112.6 min (design failure 43). The main
-configuration's nine `whole` runs took at most 10.0 min each and its 93
-trip runs at most 45 s each, under CI's load. The datasheet
-(doc/datasheet.rst, section 11) compares the netlist views and gives each
-bench's CPU time before and after. Open items are listed in
-signoff/pending, which CI prints.
+configuration's nine `whole` runs took at most 9.3 min each and its 93
+trip runs at most 35 s each, under CI's load in the run of 05f50b5, and
+every bench's slowest run took at most half its time-out. The datasheet (doc/datasheet.rst,
+section 11) compares the netlist views.
+
+The CPU time of each bench at tt, with every block finger by finger
+(revision 850ee1c) and as now simulated, is listed below. Each figure is
+one `signoff sim` run, signoff's own preparation included, on the 8 cores
+shared with two to eight other runs, so these are not idle-core figures.
+The trip's trials are also shorter now (design review, R23), and
+`detector` runs its three temperatures side by side.
+
+| Bench | Before (s) | After (s) |
+|---|---|---|
+| whole | 761 | 506 |
+| trip | 71.5 | 35.8 |
+| range | 108.4 | 75.0 |
+| step | 103.9 | 54.1 |
+| tuning | 86.6 | 60.0 |
+| model | 107.5 | 50.6 |
+| detector | 90.4 | 83.5 |
+| comparator | 63.5 | 65.7 |
+| control | 133.4 | 134.4 |
+| buffer | 27.5 | 5.7 |
+| dac | 11.8 | 4.4 |
+| bank | 3.2 | 3.2 |
+| core | 2.9 | 2.7 |
+
+Open items are listed in signoff/pending, which CI prints.
 
 ## Commands
 

@@ -95,14 +95,15 @@ simulators' included, and its wall time in that run are listed below.
 | all | 185.6 | 29.8 for the CI run |
 
 With 6 jobs and a lane of 2 (revision 6e0861d) the run took 1828 s, the
-main configuration 1801 s and the lane 985 s.
+main configuration 1801 s and the lane 985 s. The revisions after 05f50b5
+change only documents and pending rows; CI was not run on them.
 
 The landed revision 850ee1c used 504 core-minutes in its own run and failed
 on a clean clone after 112.6 min (design failure 43). The main
 configuration's nine `whole` runs took at most 9.3 min each and its 93
 trip runs at most 35 s each, under CI's load in the run of 05f50b5, and
-every bench's slowest run took at most half its time-out. The datasheet (doc/datasheet.rst,
-section 11) compares the netlist views.
+every bench's slowest run took at most half its time-out. The datasheet
+(doc/datasheet.rst, section 11) compares the netlist views.
 
 The CPU time of each bench at tt, with every block finger by finger
 (revision 850ee1c) and as now simulated, is listed below. Each figure is

@@ -365,13 +365,13 @@ runs a bench with every block finger by finger.
 
 The device counts are listed below.
 
-=================  ===============  ==============
+=================  ================  ==========
 Netlist            Finger by finger  Simulated
-=================  ===============  ==============
-osc_tail_dac       163              24
-osc_buffer         64               8
-``whole``          616              421
-=================  ===============  ==============
+=================  ================  ==========
+osc_tail_dac       163               24
+osc_buffer         64                8
+``whole``          616               421
+=================  ================  ==========
 
 The counts of ``whole`` include the 134 devices of the kit cells. The
 table below compares the two views, from ``signoff sim`` runs. The trip

@@ -122,31 +122,21 @@ while trial < 6
   meas tran reset_level find v(xcompare.reset_b) at=27.9n > /dev/null
   meas tran level find v(comp) at=27.9n > /dev/null
   let resolved = (set_level lt rail / 10) | (reset_level lt rail / 10)
-  if not resolved
-    set amp_text = "$&diff_pp"
-    set gap_text = "$&gap_mean"
-    set threshold_text = "$&threshold"
-    set core_text = "$&core"
-    set rail_text = "$&rail"
-    reset
-    tran 40p 44n 0 40p
-    let half = $rail_text / 2
-    meas tran level find v(comp) when v(clk_ref)=half fall=1 > /dev/null
-    let diff_pp = $amp_text
-    let gap_mean = $gap_text
-    let threshold = $threshold_text
-    let core = $core_text
-    let rail = $rail_text
-    set rerun_text = 1
-  else
-    set rerun_text = 0
-  end
   set amp_text = "$&diff_pp"
   set level_text = "$&level"
   set rail_text = "$&rail"
   set gap_text = "$&gap_mean"
   set threshold_text = "$&threshold"
   set core_text = "$&core"
+  set rerun_text = 0
+  if not resolved
+    reset
+    tran 40p 44n 0 40p
+    let half = $rail_text / 2
+    meas tran level find v(comp) when v(clk_ref)=half fall=1 > /dev/null
+    set level_text = "$&level"
+    set rerun_text = 1
+  end
   destroy all
   setplot const
   let amplitude = $amp_text / 2

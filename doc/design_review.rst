@@ -377,8 +377,8 @@ analog macro and its sleep state found the cases below.
        time-out (design failure 38). Netlists
        with joined fingers were 3.6 times faster but changed the
        mismatch draws (design failures 35 and 36).
-     - CI time of each landing (design review, R23); whole_time stays
-       open.
+     - CI time of each landing (design review, R23); ci_time and
+       whole_time stay open.
    * - P10
      - The LO has 6 % margin at 85 C with slow passives and 0.72/1.08 V,
        and the buffer bench biased from an ideal 10 uA.
@@ -415,7 +415,8 @@ views and fresh mismatch draws of ``whole`` at two crossings.
        failure 43).
      - ``.ci/run`` on a clean clone of revision 05f50b5: exit 0 in 1789 s,
        185.6 core-minutes, each bench's slowest run under half its
-       time-out (``whole`` 9.3 of 45 min).
+       time-out (``whole`` 9.3 of 45 min); of revision 9e72191: exit 0 in
+       1861 s, so ci_time stays open.
    * - R24
      - Every finger joined as one ng instance reads another circuit, since
        the kit's PSP gives it 4.5 % less gate capacitance.

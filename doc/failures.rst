@@ -395,8 +395,8 @@ deviation falls below the finger view's and the nominal moved (trip 187.3
 mV, unload 0.96 %), because the model treats fingers of one instance
 otherwise. Neither netlist reads the circuit as drawn, so the blocks stay
 simulated finger by finger and CI keeps the cost. Entry 44 joins only
-the DAC's and buffer's DC devices, after which CI met its 30 min (entry
-43).
+the DAC's and buffer's DC devices, after which CI took 29.8 to 31.0 min
+(entry 43).
 
 36. Other ways to a shorter CI
 ------------------------------
@@ -551,7 +551,10 @@ one lane that takes the other configurations in turn, with jobs that add
 up to the cores. With 6 jobs and a lane of 2, the clean-clone ``.ci/run``
 of revision 6e0861d passed in 1828 s, the main configuration taking 1801 s
 and the lane 985 s, so the lane now has one core and the main
-configuration seven. The run of revision 05f50b5 then passed in 1789 s.
+configuration seven. The runs of revisions 05f50b5 and 9e72191 then
+passed in 1789 s and 1861 s, the lane and the main configuration ending
+within three minutes of each other, so the 30 min aim is met only in some
+runs.
 
 44. Joined detector and the trip's sigma
 ----------------------------------------

@@ -76,11 +76,15 @@ the trip's 30 samples meet their rows (pending as amplitude_sigma).
 
 The `.ci/run` on a clean clone of revision 05f50b5 with HOME empty took
 1789 s (29.8 min) on 8 cores, with the same figures as the run of 6e0861d
-above. The main configuration runs with 7 jobs beside a lane of one job
-that takes the other configurations in turn; the two ended after 1578 s
-and 1764 s. The margin to the 30 min aim is 11 s, and CI's times move
-between runs and machines. Each configuration's CPU time, its
-simulators' included, and its wall time in that run are listed below.
+above, and the run of revision 9e72191, whose trip bench differs only in
+how its control script keeps a trial's figures, took 1861 s (31.0 min)
+with the same figures again. The main configuration runs with 7 jobs
+beside a lane of one job that takes the other configurations in turn;
+they ended after 1578 s and 1764 s in the first of these runs and after
+1670 s and 1833 s in the second, so the 30 min aim is met in one of the
+two and stays listed as ci_time. Each configuration's CPU time, its
+simulators' included, and its wall time in the run of 05f50b5 are listed
+below.
 
 | Configuration | CPU (core-minutes) | Wall (min) |
 |---|---|---|
@@ -95,7 +99,7 @@ simulators' included, and its wall time in that run are listed below.
 | all | 185.6 | 29.8 for the CI run |
 
 With 6 jobs and a lane of 2 (revision 6e0861d) the run took 1828 s, the
-main configuration 1801 s and the lane 985 s. The revisions after 05f50b5
+main configuration 1801 s and the lane 985 s. The revisions after 9e72191
 change only documents and pending rows; CI was not run on them.
 
 The landed revision 850ee1c used 504 core-minutes in its own run and failed

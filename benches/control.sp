@@ -50,8 +50,21 @@ Ren        en_drive    en      1k
 * ----------------------------------------------------------------------------
 * Device under test
 * ----------------------------------------------------------------------------
-Xdut       clk_ref rst_n en comp sw4 sw3 sw2 sw1 sw0 sw_base det_en clk_comp
+Vpd        pd          0       0
+Xdut       clk_ref rst_n en pd comp code4 code3 code2 code1 code0 det_en
 +          tail4 tail3 tail2 tail1 tail0 cal_done vddh vss  osc_control
+
+* ----------------------------------------------------------------------------
+* Kit cells of the analog macro at the logic's edge
+* ----------------------------------------------------------------------------
+Xen_in     en_cell     en          vddh vss  sg13g2_buf_1
+Xsw4       sw4         code4       en_cell  vddh vss  sg13g2_and2_1
+Xsw3       sw3         code3       en_cell  vddh vss  sg13g2_and2_1
+Xsw2       sw2         code2       en_cell  vddh vss  sg13g2_and2_1
+Xsw1       sw1         code1       en_cell  vddh vss  sg13g2_and2_1
+Xsw0       sw0         code0       en_cell  vddh vss  sg13g2_and2_1
+Xsw_base   sw_base     en_cell     vddh vss  sg13g2_buf_1
+Xcomp_cg   clk_comp    clk_ref     det_en      vddh vss  sg13g2_lgcp_1
 
 * ----------------------------------------------------------------------------
 * Loads
@@ -158,15 +171,16 @@ let cycles_c = ceil((end_c - 5165.5e-9)/period)
 let cycles_d = ceil((end_d - 7805.5e-9)/period)
 
 * one failure for each case whose result is wrong; a search takes at most
-* 2 (en synchroniser) + 1 + 5 x 3 + 3 (code 0 check) + 1 = 22 cycles
-let fail_a = (code_a ne 10) or (done_a lt vth) or (cycles_a gt 22)
+* 4 (bias settle, beside the 2 of the en synchroniser) + 1 + 5 x 3 + 3 (code 0
+* check) + 1 = 24 cycles
+let fail_a = (code_a ne 10) or (done_a lt vth) or (cycles_a gt 24)
 let fail_h = (t4h gt vth) or (t3h lt vth) or (t1h lt vth) or (done_h lt vth) or (sw_h gt vth)
 let fail_w = (code_w gt vth) or (det_w gt vth) or (done_w gt vth)
-let fail_b = (code_b ne 10) or (done_b lt vth) or (cycles_b gt 22)
+let fail_b = (code_b ne 10) or (done_b lt vth) or (cycles_b gt 24)
 let fail_g = (t4g gt vth) or (det_g gt vth)
-let fail_c = (code_c ne 10) or (done_c lt vth) or (cycles_c gt 22)
+let fail_c = (code_c ne 10) or (done_c lt vth) or (cycles_c gt 24)
 let fail_s = (t3s gt vth) or (det_s gt vth)
-let fail_d = (code_d ne 10) or (done_d lt vth) or (cycles_d gt 22)
+let fail_d = (code_d ne 10) or (done_d lt vth) or (cycles_d gt 24)
 let failures = fail_a + fail_h + (fail_w or fail_b) + (fail_g or fail_c) + (fail_s or fail_d)
 
 echo "case normal: code $&code_a in $&cycles_a cycles, held with en low: $&fail_h failed"

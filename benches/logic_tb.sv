@@ -7,11 +7,13 @@ module logic_tb;
 
     localparam int PERIOD = 50;
     localparam int LIMIT  = 40;
+    localparam int BIAS_RAMP = 5 * PERIOD;
 
     logic       clk = 1'b0;
     logic       clk_run = 1'b1;
     logic       rst_n;
     logic       en;
+    logic       pd;
     logic       comp = 1'b0;
     logic       gate_latch = 1'b1;
     logic [4:0] tail;
@@ -25,6 +27,7 @@ module logic_tb;
     int         edges = 0;
     int         start_edge = 0;
     int         expected;
+    realtime    bias_ready_at = 0;
 
     `include "logic_model.svh"
 
@@ -34,17 +37,21 @@ module logic_tb;
     // The gate latch is transparent while clk is low, as the kit's lgcp cell.
     // comp follows the comparator's timing: decided on a rising edge, valid
     // 3 ns later, and 1 when the model's amplitude at the code and corner
-    // reaches the trip.
+    // reaches the trip. Until bias_ready_at the bias is still rising, the
+    // oscillation grows slowly and the comparator reads it below target.
     always #(PERIOD / 2) if (clk_run) clk = ~clk;
     always @(clk or clock_enable) if (!clk) gate_latch = clock_enable;
     wire gated_clk = clk & gate_latch;
     always @(posedge clk) edges++;
-    always @(posedge clk) if (det_en) #3 comp = (model_amplitude_uv(corner, tail) >= trip_uv);
+    always @(posedge clk)
+        if (det_en) #3 comp = ($realtime >= bias_ready_at)
+                            && (model_amplitude_uv(corner, tail) >= trip_uv);
 
     osc_sar dut (
         .clk          (gated_clk),
         .rst_n        (rst_n),
         .en           (en),
+        .pd           (pd),
         .comp         (comp),
         .tail         (tail),
         .det_en       (det_en),
@@ -104,9 +111,11 @@ module logic_tb;
     initial begin
         rst_n = 1'bx;
         en    = 1'bx;
+        pd    = 1'bx;
         #1;
         rst_n = 1'b0;
         en    = 1'b0;
+        pd    = 1'b0;
         #11;
         check_known("after reset");
         trip_uv = TRIP_UV;
@@ -156,6 +165,40 @@ module logic_tb;
         #100 clk_run = 1'b1;
         start_edge = edges;
         require_search("stopped clock", expected);
+
+        // bias from 0 V at power-up, rising for five periods after the reset
+        pulse_reset();
+        bias_ready_at = $realtime + BIAS_RAMP;
+        require_search("cold bias at reset", expected);
+
+        // power-down in a search abandons it, and the search after it
+        // waits for the bias
+        pulse_reset();
+        @(posedge det_en);
+        #10 pd = 1'b1;
+        #5;
+        require("power-down abandons", tail === 5'd0 && !det_en);
+        #1000 pd = 1'b0;
+        bias_ready_at = $realtime + BIAS_RAMP;
+        start_edge = edges;
+        require_search("cold bias after power-down", expected);
+
+        // the code is held through a power-down after the search
+        #100 pd = 1'b1;
+        #1000 pd = 1'b0;
+        #300;
+        require("code held in power-down", tail === expected[4:0] && cal_done);
+
+        // reset while powered down, then a cold bias when pd falls
+        pd = 1'b1;
+        pulse_reset();
+        #1000;
+        require("idle in power-down", !cal_done && tail === 5'd0 && !det_en);
+        pd = 1'b0;
+        bias_ready_at = $realtime + BIAS_RAMP;
+        start_edge = edges;
+        require_search("cold bias after reset in power-down", expected);
+        bias_ready_at = 0;
 
         // each corner's amplitudes at the trip, against the model's own code
         for (corner = 0; corner < MODEL_CORNERS; corner++) begin

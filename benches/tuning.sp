@@ -3,6 +3,7 @@
 * tuning.sp    bank code nearest 1500 MHz and its half step
 * ----------------------------------------------------------------------------
 .include $ROOT/ip/osc_inductor.spice
+.include $ROOT/ip/osc_analog.spice
 
 .param bank = 0
 .param code = 14
@@ -13,39 +14,36 @@
 VDD      vdd      0        {vdd}
 VDDH     vddh     0        {vddh}
 VBG      bg       0        0.6
-XRBG     bg       bgs      0        rsil     w=0.5u   l=428u
+XRBG     bg       bgs      0        rsil          w=0.5u   l=428u
 VBGS     bgs      0        0
-FREF     vddh     iref     VBGS     0.1
-RREF     vddh     iref     10meg
-VS4      s4       0        {vddh*floor(code/16)}
-VS3      s3       0        {vddh*(floor(code/8)-2*floor(code/16))}
-VS2      s2       0        {vddh*(floor(code/4)-2*floor(code/8))}
-VS1      s1       0        {vddh*(floor(code/2)-2*floor(code/4))}
-VS0      s0       0        {vddh*(code-2*floor(code/2))}
-VB4      b4       0        {vddh*floor(bank/16)}
-VB3      b3       0        {vddh*(floor(bank/8)-2*floor(bank/16))}
-VB2      b2       0        {vddh*(floor(bank/4)-2*floor(bank/8))}
-VB1      b1       0        {vddh*(floor(bank/2)-2*floor(bank/4))}
-VB0      b0       0        {vddh*(bank-2*floor(bank/2))}
+FREF     pgate    0        VBGS     0.1
+XMPD     pgate    pgate    vddh     vddh  sg13_lv_pmos  w=20u  l=2u  ng=2
+XMPO     iref     pgate    vddh     vddh  sg13_lv_pmos  w=20u  l=2u  ng=2
+VPD      pd       0        0
+VEN      en       0        {vddh}
+VDET     det_en   0        0
+VCLK     clk_ref  0        0
+VS4      code4    0        {vddh*floor(code/16)}
+VS3      code3    0        {vddh*(floor(code/8)-2*floor(code/16))}
+VS2      code2    0        {vddh*(floor(code/4)-2*floor(code/8))}
+VS1      code1    0        {vddh*(floor(code/2)-2*floor(code/4))}
+VS0      code0    0        {vddh*(code-2*floor(code/2))}
+VB4      bank4    0        {vddh*floor(bank/16)}
+VB3      bank3    0        {vddh*(floor(bank/8)-2*floor(bank/16))}
+VB2      bank2    0        {vddh*(floor(bank/4)-2*floor(bank/8))}
+VB1      bank1    0        {vddh*(floor(bank/2)-2*floor(bank/4))}
+VB0      bank0    0        {vddh*(bank-2*floor(bank/2))}
 
 * ----------------------------------------------------------------------------
-* Tank as in osc_top, det_en low after calibration
+* Macro and inductors, det_en low after calibration
 * ----------------------------------------------------------------------------
 XLP      vdd      tank_p   0        osc_inductor
 XLN      vdd      tank_n   0        osc_inductor
-XCORE    tank_p   tank_n   tail     0        osc_core
-XBANK    tank_p   tank_n   b4 b3 b2 b1 b0 vdd 0  osc_cap_bank
-XDAC     tail     iref     nbias    s4 s3 s2 s1 s0 vddh 0  osc_tail_dac
-XBUF     tank_p   tank_n   lo_p     lo_n     nbias    vddh     vddh  0  osc_buffer
+XANA     vdd vddh 0 iref pd tank_p tank_n bank4 bank3 bank2 bank1 bank0
++        lo_p lo_n clk_ref en det_en code4 code3 code2 code1 code0 comp  osc_analog
 CLP      lo_p     0        50f
 CLN      lo_n     0        50f
-Xdetector tank_p tank_n vdd det ref 0 nbias vddh 0  osc_peak_detector
-Xcompare det ref 0 comp vddh 0  osc_comparator
-CWP      tank_p   0        20f      $ wiring between blocks, as in osc_top
-CWN      tank_n   0        20f
-CWT      tail     0        10f
-CWD      det      0        10f
-CWR      ref      0        10f
+CCMP     comp     0        5f
 IDRIVE   tank_p   tank_n   dc 0 ac 1
 IKICK    tank_n   tank_p   pwl(0 0 1n 0 1.005n 28u 1.025n 28u 1.03n 0)
 

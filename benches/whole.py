@@ -13,6 +13,17 @@ from osc.model_runs import frequency_part, settled_window  # noqa: E402
 REFERENCE_PERIOD = 50e-9
 SETTLED_SPAN = 60e-9
 FINAL_SPAN = 100e-9  # the deck's last 100 ns, 220 ns after the wake-up
+COLD_CORNER = "tt"
+
+
+def nominal_corner(header):
+    """Corner name of a run without mismatch, None for a sample."""
+    with open(header) as handle:
+        text = handle.read()
+    first = text.splitlines()[0] if text else ""
+    if "_mismatch" in text or not first.startswith("* "):
+        return None
+    return first[2:].strip()
 
 
 def figures(folder):
@@ -51,13 +62,23 @@ def figures(folder):
             "startup": startup, "settle": settle, "code": code, "done": done}
 
 
+def cold_code(folder):
+    data = measure.read_wrdata(os.path.join(folder, "whole.txt"))
+    level = 0.5 * float(np.median(data["v(vddh)"]))
+    code_bits = [data[f"v(tail{bit})"] for bit in range(4, -1, -1)]
+    done = measure.code_value(data["time"], [data["v(cal_done)"]], level, data["time"][-1])
+    if done != 1:
+        raise measure.MeasureError("the search from a cold bias did not end")
+    return measure.code_value(data["time"], code_bits, level, data["time"][-1])
+
+
 def main():
     folder, header, netlist = spice.environment()
     fit = frequency_part(folder, header, netlist)
     bank = fit["bank"]
     print(f"bank_code = {bank}")
     print(f"freq_pred_mhz = {fit['freq_by_code'][bank] / 1e6:.3f}")
-    spice.run(os.path.join("benches", "whole.sp"), "whole", {"bank": bank},
+    spice.run(os.path.join("benches", "whole.sp"), "whole", {"bank": bank, "cold": 0},
               folder, header, netlist)
     result = figures(folder)
 
@@ -78,6 +99,15 @@ def main():
     print(f"settle_cycles = {result['settle']}")
     print(f"tail_code = {result['code']}")
     print(f"cal_done = {result['done']}")
+
+    # At the typical corner's nominal die the search runs once more from
+    # nbias at 0 V, the IP leaving power-down at the reset release.
+    if nominal_corner(header) == COLD_CORNER:
+        spice.run(os.path.join("benches", "whole.sp"), "whole_cold", {"bank": bank, "cold": 1},
+                  folder, header, netlist)
+        cold = cold_code(folder)
+        print(f"cold_tail_code = {cold}")
+        print(f"cold_code_difference = {abs(cold - result['code'])}")
 
 
 if __name__ == "__main__":

@@ -4,42 +4,50 @@
 * ----------------------------------------------------------------------------
 .include $ROOT/ip/osc_inductor.spice
 .include $ROOT/ip/osc_control.spice
+.include $ROOT/ip/osc_analog.spice
 .include $ROOT/ip/osc_top.spice
 
 * The bank code comes from the model's frequency part, run first by
 * benches/whole.py at the same corner and sample.
 
 * Timeline. Reset and enable end in low phases of the clock, whose edges
-* rise at 25 ns + k x 50 ns. The search lowers det_en near 0.93 us (1.08 us
-* with the code 0 trial), and the amplitude before the disable is read over
+* rise at 25 ns + k x 50 ns. The first trial waits four edges for the bias,
+* and the search lowers det_en near 1.03 us (1.18 us with the code 0 trial), and the amplitude before the disable is read over
 * the 60 ns before toff. The tank rings down in a few ns, so 30 ns
 * off is a cold start. After the wake-up nbias recovers with a time
 * constant near 50 ns and the amplitude overshoots by about 18 %, so the
 * final figures are read over the last 100 ns, 220 to 320 ns after ton.
 .param treset    = 10n
 .param tenable   = 20n
-.param toff      = 1.15u
-.param ton       = 1.18u
+.param toff      = 1.25u
+.param ton       = 1.28u
 .param cload     = 50f
 .param rsource   = 100
 .param tedge     = 1n
+
+* With cold = 1 the IP leaves power-down at the reset release, with nbias
+* at 0 V, and the run ends once the search has ended.
+.csparam tstop   = {cold ? 1.15u : 1.60u}
 
 * supplies
 VDD      vdd      0        {vdd}
 VDDH     vddh     0        {vddh}
 
-* bias block, 0.6 V across rsil copied at a tenth
+* bias block, 0.6 V across rsil copied at a tenth by a PMOS mirror, so that
+* the iref pin rises to the mirror's compliance in power-down
 VBG      bg       0        0.6
-XRBG     bg       bgs      0        rsil     w=0.5u   l=428u
+XRBG     bg       bgs      0        rsil          w=0.5u   l=428u
 VBGS     bgs      0        0
-FREF     vddh     iref     VBGS     0.1
-RREF     vddh     iref     10meg
+FREF     pgate    0        VBGS     0.1
+XMPD     pgate    pgate    vddh     vddh  sg13_lv_pmos  w=20u  l=2u  ng=2
+XMPO     iref     pgate    vddh     vddh  sg13_lv_pmos  w=20u  l=2u  ng=2
 
 * reference clock, 20 MHz
 VCLK     clk_s    0        pulse(0 {vddh} 25n {tedge} {tedge} {25n-tedge} 50n)
 RCLK     clk_s    clk_ref  {rsource}
 
-* reset and enable
+* reset, power-down and enable
+VPD      pd       0        pwl(0 {vddh*cold} {treset} {vddh*cold} {treset+tedge} 0)
 VRST     rst_s    0        pwl(0 0 {treset} 0 {treset+tedge} {vddh})
 RRST     rst_s    rst_n    {rsource}
 VEN      en_s     0        pwl(0 0 {tenable} 0 {tenable+tedge} {vddh} {toff} {vddh} {toff+tedge} 0
@@ -59,7 +67,7 @@ RB1      b1_s     bank1    {rsource}
 RB0      b0_s     bank0    {rsource}
 
 * device under test
-XTOP     vdd vddh 0 iref clk_ref rst_n en bank4 bank3 bank2 bank1 bank0
+XTOP     vdd vddh 0 iref pd clk_ref rst_n en bank4 bank3 bank2 bank1 bank0
 +        lo_p lo_n tail4 tail3 tail2 tail1 tail0 cal_done  osc_top
 
 * output loads
@@ -99,7 +107,7 @@ set wr_singlescale
 set wr_vecnames
 save v(xtop.tank_p) v(xtop.tank_n) v(lo_p) v(lo_n) v(clk_ref) v(rst_n) v(en)
 + v(tail4) v(tail3) v(tail2) v(tail1) v(tail0) v(cal_done) v(vdd) v(vddh) i(VDD) i(VDDH)
-tran 20p 1.50u
+tran 20p $&tstop
 let tank = v(xtop.tank_p) - v(xtop.tank_n)
 let lo = v(lo_p) - v(lo_n)
 let idd = -i(VDD)

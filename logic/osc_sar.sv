@@ -7,6 +7,7 @@ module osc_sar (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       en,
+    input  logic       pd,
     input  logic       comp,
     output logic [4:0] tail,
     output logic       det_en,
@@ -32,13 +33,17 @@ module osc_sar (
     logic       enable_meta;
     logic       enable_sync;
     logic       search_clear_n;
+    logic       bias_clear_n;
+    logic [2:0] bias_count;
+    logic       bias_ready;
 
     // ------------------------------------------------------------------------
     // Enable synchroniser
     // ------------------------------------------------------------------------
-    // Both flops clear asynchronously while en is low, so a pulse shorter
-    // than a clock period, or one with clk stopped, still abandons the search.
-    assign enable_clear_n = rst_n & en;
+    // Both flops clear asynchronously while en is low or pd is high, so a
+    // pulse shorter than a clock period, or one with clk stopped, still
+    // abandons the search.
+    assign enable_clear_n = rst_n & en & ~pd;
 
     always_ff @(posedge clk or negedge enable_clear_n) begin
         if (!enable_clear_n) begin
@@ -47,6 +52,28 @@ module osc_sar (
         end else begin
             enable_meta <= 1'b1;
             enable_sync <= enable_meta;
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Bias settle
+    // ------------------------------------------------------------------------
+    // nbias may be at 0 V after a reset or a power-down, and a trial read on
+    // its ramp keeps the wrong bits, so the first trial waits BIAS_CYCLES
+    // clock edges after both have ended. Only bit 0 changes on the first
+    // edge after the clear, so a release inside that edge's setup window
+    // costs one cycle at most.
+    localparam logic [2:0] BIAS_CYCLES = 3'd4;
+
+    assign bias_clear_n = rst_n & ~pd;
+
+    always_ff @(posedge clk or negedge bias_clear_n) begin
+        if (!bias_clear_n) begin
+            bias_count <= 3'd0;
+            bias_ready <= 1'b0;
+        end else if (!bias_ready) begin
+            bias_count <= bias_count + 3'd1;
+            bias_ready <= (bias_count == BIAS_CYCLES - 3'd1);
         end
     end
 
@@ -78,11 +105,13 @@ module osc_sar (
         end else begin
             case (phase)
                 WAIT: begin
-                    det_en    <= 1'b1;
-                    tail      <= 5'b10000;
-                    bit_index <= 3'd4;
-                    step      <= 2'd0;
-                    phase     <= TRIAL;
+                    if (bias_ready) begin
+                        det_en    <= 1'b1;
+                        tail      <= 5'b10000;
+                        bit_index <= 3'd4;
+                        step      <= 2'd0;
+                        phase     <= TRIAL;
+                    end
                 end
 
                 // A trial is read on the third edge after its code is set,

@@ -21,8 +21,8 @@ set_timing_derate -late  1.05
 # Boundary cells
 # ----------------------------------------------------------------------------
 # Inputs come through the boundary's sg13g2_buf_1. Outputs see at most 7 fF
-# (an AND input, a read-back buffer and the wire), set as 10 fF.
-set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {rst_n en comp}]
+# (an output buffer, a read-back buffer and the wire), set as 10 fF.
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {rst_n en pd comp}]
 set_load 0.010 [all_outputs]
 
 # ----------------------------------------------------------------------------
@@ -38,20 +38,21 @@ set_input_delay -clock clk_ref -min 0.3  [get_ports comp]
 # ----------------------------------------------------------------------------
 # Asynchronous inputs
 # ----------------------------------------------------------------------------
-# en only clears and releases the block's own two-flop synchroniser, and
-# rst_n clears the flops at any time, so neither has a clock edge to time
+# en only clears and releases the block's own two-flop synchroniser, pd
+# clears it and the bias count, whose first edge changes one bit alone, and
+# rst_n clears the flops at any time, so none has a clock edge to time
 # against. Each gets the zero input delay that check_setup asks for, then a
 # bound of 5 ns from the port in place of the clocked check, and no hold check.
-set_input_delay -clock clk_ref 0.0 [get_ports {rst_n en}]
-set_max_delay 5.0 -ignore_clock_latency -from [get_ports {rst_n en}]
-set_false_path -hold -from [get_ports {rst_n en}]
+set_input_delay -clock clk_ref 0.0 [get_ports {rst_n en pd}]
+set_max_delay 5.0 -ignore_clock_latency -from [get_ports {rst_n en pd}]
+set_false_path -hold -from [get_ports {rst_n en pd}]
 
 # ----------------------------------------------------------------------------
 # Outputs
 # ----------------------------------------------------------------------------
 # det_en and clock_enable reach the enables of kit clock gates, whose latches
-# close on the next clk_ref edge; tail and cal_done reach the AND cells of the
-# DAC switches and read-back buffers. 5 ns covers those cells and the gates'
+# close on the next clk_ref edge; tail and cal_done reach the buffers to the
+# analog macro and the read-back buffers. 5 ns covers those cells and the gates'
 # setup. The latches close on the launching edge itself, so the register's
 # own delay holds them and no minimum is added.
 set_output_delay -clock clk_ref -max 5.0 [all_outputs]

@@ -36,7 +36,7 @@ DRAWN := osc_core osc_tail_dac osc_cap_bank osc_peak_detector osc_comparator osc
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-layout: $(DRAWN:%=$(BUILD)/gds/%.gds)
+layout: $(DRAWN:%=$(BUILD)/gds/%.gds) $(BUILD)/gds/osc_analog.gds
 
 # The kit's PCell library writes its preprocessed code under TMPDIR by a
 # fixed name, so each block gets a temporary folder of its own, to avoid a
@@ -44,6 +44,15 @@ layout: $(DRAWN:%=$(BUILD)/gds/%.gds)
 $(BUILD)/gds/%.gds: layout/%.py
 	mkdir -p $(dir $@) $(BUILD)/tmp/$*
 	TMPDIR=$(abspath $(BUILD))/tmp/$* klayout -zz -rd output=$@ -r $<
+
+# The analog macro reads the blocks' GDS and writes its LEF abstract beside
+# its own.
+$(BUILD)/gds/osc_analog.gds: layout/osc_analog.py $(DRAWN:%=$(BUILD)/gds/%.gds)
+	mkdir -p $(dir $@) $(BUILD)/lef $(BUILD)/tmp/osc_analog
+	TMPDIR=$(abspath $(BUILD))/tmp/osc_analog klayout -zz -rd output=$@ \
+	  -rd lef=$(BUILD)/lef/osc_analog.lef -r $<
+
+$(BUILD)/lef/osc_analog.lef: $(BUILD)/gds/osc_analog.gds
 
 # ----------------------------------------------------------------------------
 # Extracted netlists with DC fingers joined
@@ -57,9 +66,11 @@ $(BUILD)/gds/%.gds: layout/%.py
 # threshold, is simulated finger by finger from signoff's own extraction,
 # as are the core, bank and comparator, whose devices see the tank, a clock
 # or the latch (design failure 44).
-JOINED := osc_tail_dac osc_buffer
+JOINED := osc_tail_dac osc_buffer osc_analog
 KEEP_osc_tail_dac := tail iref
 KEEP_osc_buffer   := tank_p tank_n lo_p lo_n
+KEEP_osc_analog   := tail iref_dac ind_p ind_n lo_p lo_n
+ONLY_osc_analog   := xdac_ xbuf_
 
 joined: $(JOINED:%=$(BUILD)/joined/%.spice)
 
@@ -71,7 +82,7 @@ $(BUILD)/fingers/%.spice: $(BUILD)/gds/%.gds ip/%.spice signoff/%.toml
 
 $(BUILD)/joined/%.spice: $(BUILD)/fingers/%.spice ip/join_fingers.py
 	mkdir -p $(dir $@)
-	$(PYTHON) ip/join_fingers.py --keep "$(KEEP_$*)" $< $@
+	$(PYTHON) ip/join_fingers.py --keep "$(KEEP_$*)" --only "$(ONLY_$*)" $< $@
 
 # ----------------------------------------------------------------------------
 # Runs while designing

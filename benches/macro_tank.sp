@@ -2,7 +2,6 @@ tank capacitance of the analog macro at bank codes 0 and 31
 * ----------------------------------------------------------------------------
 * macro_tank.sp    osc_analog tank capacitance a side
 * ----------------------------------------------------------------------------
-.include $ROOT/ip/osc_analog.spice
 
 .param bank = 0
 

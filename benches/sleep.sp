@@ -4,7 +4,6 @@ supply current of the oscillator IP in power-down
 * ----------------------------------------------------------------------------
 .include $ROOT/ip/osc_inductor.spice
 .include $ROOT/ip/osc_control.spice
-.include $ROOT/ip/osc_analog.spice
 .include $ROOT/ip/osc_top.spice
 
 * ----------------------------------------------------------------------------
@@ -28,12 +27,13 @@ VIREF    iref_s   iref     0
 * ----------------------------------------------------------------------------
 * Pins
 * ----------------------------------------------------------------------------
-* Reset released at 10 ns with pd high throughout; clk_ref held low in the
-* first run and at 20 MHz in the second.
+* Reset released at 10 ns with pd high throughout; clk_ref held low up to
+* 400 ns and at 20 MHz after it. One run serves both, because the logic's
+* co-simulation is not loaded again by a second run.
 VRST     rst_n    0        pwl(0 0 10n 0 11n {vddh})
 VPD      pd       0        {vddh}
 VEN      en       0        {vddh}
-VCLK     clk_ref  0        pulse(0 {vddh*clock_running} 25n 1n 1n 24n 50n)
+VCLK     clk_ref  0        pulse(0 {vddh} 425n 1n 1n 24n 50n)
 VB4      bank4    0        {vddh}
 VB3      bank3    0        0
 VB2      bank2    0        0
@@ -45,23 +45,17 @@ XTOP     vdd vddh 0 iref pd clk_ref rst_n en bank4 bank3 bank2 bank1 bank0
 CLP      lo_p     0        50f
 CLN      lo_n     0        50f
 
-.param clock_running = 0
-
 .options method=gear reltol=1e-3 abstol=1e-13
 .control
 set num_threads=1
 save i(VDD) i(VDDH) i(VIREF)
-tran 100p 400n
+tran 100p 800n
 let total = -i(VDD) - i(VDDH) + i(VIREF)
 meas tran held_a avg total from=200n to=400n
+meas tran running_a avg total from=600n to=800n
 let held_na = held_a * 1e9
-echo "current_na = $&held_na"
-alterparam clock_running = 1
-reset
-tran 100p 400n
-let total = -i(VDD) - i(VDDH) + i(VIREF)
-meas tran running_a avg total from=200n to=400n
 let running_na = running_a * 1e9
+echo "current_na = $&held_na"
 echo "current_clock_na = $&running_na"
 .endc
 .end

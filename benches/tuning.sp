@@ -3,7 +3,6 @@
 * tuning.sp    bank code nearest 1500 MHz and its half step
 * ----------------------------------------------------------------------------
 .include $ROOT/ip/osc_inductor.spice
-.include $ROOT/ip/osc_analog.spice
 
 .param bank = 0
 .param code = 14

@@ -3,7 +3,6 @@ wake-up of the analog macro from power-down at its stored code
 * wake.sp    osc_analog from power-down to a settled tank
 * ----------------------------------------------------------------------------
 .include $ROOT/ip/osc_inductor.spice
-.include $ROOT/ip/osc_analog.spice
 
 * The stored codes are the ones that whole calibrates at tt, ss_cold and
 * ff_hot, told apart here by vdd.
@@ -66,15 +65,15 @@ IKICK    tank_n   tank_p   pwl(0 0 {twake} 0 {twake+5p} 28u {twake+25p} 28u {twa
 .control
 set num_threads=1
 save v(tank_p) v(tank_n) v(xana.nbias) i(VIREF) v(vddh)
-tran 20p 600n
+tran 20p 500n
 let tank = v(tank_p) - v(tank_n)
 let nb = v(xana.nbias)
 
 * pd falls at 2 to 3 ns; final amplitude over the last 50 ns, nbias over
 * the last 20 ns
-meas tran amp_top max tank from=550n to=600n
-meas tran amp_bottom min tank from=550n to=600n
-meas tran nbias_final avg nb from=580n to=600n
+meas tran amp_top max tank from=450n to=500n
+meas tran amp_bottom min tank from=450n to=500n
+meas tran nbias_final avg nb from=480n to=500n
 let amp = (amp_top - amp_bottom) / 2
 let amp_90 = 0.9 * amp
 let nb_99 = 0.99 * nbias_final

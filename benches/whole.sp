@@ -4,7 +4,6 @@
 * ----------------------------------------------------------------------------
 .include $ROOT/ip/osc_inductor.spice
 .include $ROOT/ip/osc_control.spice
-.include $ROOT/ip/osc_analog.spice
 .include $ROOT/ip/osc_top.spice
 
 * The bank code comes from the model's frequency part, run first by
@@ -27,7 +26,7 @@
 
 * With cold = 1 the IP leaves power-down at the reset release, with nbias
 * at 0 V, and the run ends once the search has ended.
-.csparam tstop   = {cold ? 1.15u : 1.60u}
+.csparam tstop   = {cold ? 1.06u : 1.60u}
 
 * supplies
 VDD      vdd      0        {vdd}

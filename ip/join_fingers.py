@@ -104,8 +104,13 @@ def joined_line(members):
     return f"{text} {others}".rstrip()
 
 
-def join(lines, keep):
-    """Lines of the joined netlist, and the counts of MOS lines before and after."""
+def join(lines, keep, only=()):
+    """Lines of the joined netlist, and the counts of MOS lines before and after.
+
+    With only, a device is joined only if its drain or source lies on a net
+    that begins with one of those prefixes, the inner nets of the blocks
+    meant in a flat netlist of several.
+    """
     nets = set()
     devices = {}
     for index, line in enumerate(lines):
@@ -125,6 +130,9 @@ def join(lines, keep):
     groups = {}
     for index, device in devices.items():
         if keep & {device["drain"], device["gate"], device["source"]}:
+            continue
+        if only and not any(net.startswith(tuple(only))
+                            for net in (device["drain"], device["source"])):
             continue
         groups.setdefault(group_key(device), []).append(index)
 
@@ -147,12 +155,13 @@ def join(lines, keep):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="join the fingers of DC-only devices")
     parser.add_argument("--keep", default="", help="nets whose devices stay finger by finger")
+    parser.add_argument("--only", default="", help="prefixes of the nets whose devices may be joined")
     parser.add_argument("source")
     parser.add_argument("target")
     args = parser.parse_args(argv)
     try:
         lines = read(args.source)
-        out, before, after = join(lines, set(args.keep.split()))
+        out, before, after = join(lines, set(args.keep.split()), tuple(args.only.split()))
     except NetlistError as error:
         print(f"join_fingers: {error}", file=sys.stderr)
         return 1
@@ -160,7 +169,8 @@ def main(argv=None):
         print(f"join_fingers: {args.source} holds no MOS device", file=sys.stderr)
         return 1
     out[0:0] = [f"* Written by ip/join_fingers.py from {args.source}: "
-                f"{before} MOS fingers to {after} instances, kept apart on {args.keep or 'no net'}"]
+                f"{before} MOS fingers to {after} instances, kept apart on {args.keep or 'no net'}"
+                + (f", joined only on nets {args.only}*" if args.only else "")]
     with open(args.target, "w") as handle:
         handle.write("\n".join(out) + "\n")
     print(f"{args.target}: {before} MOS fingers to {after} instances")

@@ -21,11 +21,11 @@ def finger(name, drain, gate, source, ad="0.34p", as_="0.2p", pd="2.68u", ps="1.
             f"ps={ps} w={w} l={l} pre_layout=0")
 
 
-def run(tmp_path, body, keep=""):
+def run(tmp_path, body, keep="", only=""):
     source = tmp_path / "extracted.spice"
     target = tmp_path / "joined.spice"
     source.write_text("\n".join(["* block", HEAD, *body, TAIL]) + "\n")
-    status = join_fingers.main(["--keep", keep, str(source), str(target)])
+    status = join_fingers.main(["--keep", keep, "--only", only, str(source), str(target)])
     if status:
         return status, []
     lines = target.read_text().splitlines()
@@ -95,6 +95,18 @@ def test_other_gate_stays_apart(tmp_path):
     body = [finger("X0", "out", "nbias", "vss"), finger("X1", "out", "tail", "vss")]
     status, devices = run(tmp_path, body)
     assert status == 0 and len(devices) == 2
+
+
+def test_only_prefixed_blocks_join(tmp_path):
+    # fingers of two blocks in one flat netlist, the second's inner net
+    # outside the prefixes
+    body = [finger(f"X{i}", "xdac_d4", "nbias", "vss") for i in range(3)]
+    body += [finger(f"Y{i}", "xdet_sink", "nbias", "vss") for i in range(2)]
+    status, devices = run(tmp_path, body, only="xdac_ xbuf_")
+    assert status == 0 and len(devices) == 3
+    joined = [device for device in devices if "xdac_d4" in (device["drain"], device["source"])]
+    assert len(joined) == 1 and number(joined[0], "ng") == 3
+    assert sum("xdet_sink" in (device["drain"], device["source"]) for device in devices) == 2
 
 
 def test_other_lines_unchanged(tmp_path):

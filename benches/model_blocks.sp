@@ -28,11 +28,18 @@ VQ       q        0        dc 0 ac 1
 XLQ      0        q        0        osc_inductor
 
 * ----------------------------------------------------------------------------
-* Tank with its loads, pair off
+* Tank with the macro, en low
 * ----------------------------------------------------------------------------
-* Every tail switch is open, so the pair carries no current and the loss
-* read here is the tank's own: inductors, bank, buffer and detector with
-* det_en low. The buffer's sink is enabled on its own.
+* With en low every tail switch is open, so the pair carries no current and
+* the loss read here is the tank's own: inductors, bank, buffer and detector
+* with det_en low, and the macro's wiring.
+VBG      bg       0        0.6
+XRBG     bg       bgs      0        rsil          w=0.5u   l=428u
+VBGS     bgs      0        0
+FREF     pgate    0        VBGS     0.1
+XMPD     pgate    pgate    vddh     vddh  sg13_lv_pmos  w=20u  l=2u  ng=2
+XMPO     iref     pgate    vddh     vddh  sg13_lv_pmos  w=20u  l=2u  ng=2
+VOFF     off      0        0
 VB4      b4       0        {vddh*floor(bank/16)}
 VB3      b3       0        {vddh*(floor(bank/8)-2*floor(bank/16))}
 VB2      b2       0        {vddh*(floor(bank/4)-2*floor(bank/8))}
@@ -40,22 +47,11 @@ VB1      b1       0        {vddh*(floor(bank/2)-2*floor(bank/4))}
 VB0      b0       0        {vddh*(bank-2*floor(bank/2))}
 XLP      vdd      tank_p   0        osc_inductor
 XLN      vdd      tank_n   0        osc_inductor
-XCORE    tank_p   tank_n   tailoff  0        osc_core
-XBANK    tank_p   tank_n   b4 b3 b2 b1 b0 vdd 0  osc_cap_bank
-VBG      bg       0        0.6
-XRBG     bg       bgs      0        rsil     w=0.5u   l=428u
-VBGS     bgs      0        0
-FREF     vddh     irefl    VBGS     0.1
-RREF     vddh     irefl    10meg
-XDAC     tailoff  irefl    nbiasl   0 0 0 0 0 0 0  osc_tail_dac
-XBUF     tank_p   tank_n   lo_p     lo_n     nbiasl   vddh     vddh  0  osc_buffer
+XANA     vdd vddh 0 iref off tank_p tank_n b4 b3 b2 b1 b0
++        lo_p lo_n off off off off off off off off comp  osc_analog
 CLP      lo_p     0        50f
 CLN      lo_n     0        50f
-Xdetector tank_p tank_n vdd det ref 0 nbiasl vddh 0  osc_peak_detector
-CWP      tank_p   0        20f      $ wiring between blocks, as in osc_top
-CWN      tank_n   0        20f
-CWD      det      0        10f
-CWR      ref      0        10f
+CCMP     comp     0        5f
 IDRIVE   tank_n   tank_p   dc 0 ac 1
 
 .control

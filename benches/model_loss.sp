@@ -2,9 +2,8 @@
 * ----------------------------------------------------------------------------
 * model_loss.sp    differential loss of the idle tank
 * ----------------------------------------------------------------------------
-* The model bench gives bank and freq (the predicted frequency, Hz). The
-* pair is off and every tail switch open, so the loss does not depend on
-* the tail code.
+* The model bench gives bank and freq (the predicted frequency, Hz). en is
+* low, so the pair is off and the loss does not depend on the tail code.
 .include $ROOT/ip/osc_inductor.spice
 .include $ROOT/benches/tank_loaded.inc
 .param base = 0

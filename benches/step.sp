@@ -12,7 +12,7 @@ amplitude step at the code that the search settles on
 .include $ROOT/ip/osc_inductor.spice
 
 .param code   = 16
-.param bank   = 16                 $ bank code that the model picks at tt
+.param bank   = 17                 $ bank code that the model picks at tt
 .param rbit   = 100
 
 * ----------------------------------------------------------------------------
@@ -21,10 +21,11 @@ amplitude step at the code that the search settles on
 VDD      vdd      0        {vdd}
 VDDH     vddh     0        {vddh}
 VBG      bg       0        0.6
-XRBG     bg       bgs      0        rsil     w=0.5u   l=428u
+XRBG     bg       bgs      0        rsil          w=0.5u   l=428u
 VBGS     bgs      0        0
-FREF     vddh     iref     VBGS     0.1
-RREF     vddh     iref     10meg
+FREF     pgate    0        VBGS     0.1
+XMPD     pgate    pgate    vddh     vddh  sg13_lv_pmos  w=20u  l=2u  ng=2
+XMPO     iref     pgate    vddh     vddh  sg13_lv_pmos  w=20u  l=2u  ng=2
 
 * ----------------------------------------------------------------------------
 * Tail and bank codes as logic levels
@@ -34,11 +35,11 @@ VS3      s3_s     0        {vddh*(floor(code/8)-2*floor(code/16))}
 VS2      s2_s     0        {vddh*(floor(code/4)-2*floor(code/8))}
 VS1      s1_s     0        {vddh*(floor(code/2)-2*floor(code/4))}
 VS0      s0_s     0        {vddh*(code-2*floor(code/2))}
-RS4      s4_s     s4       {rbit}
-RS3      s3_s     s3       {rbit}
-RS2      s2_s     s2       {rbit}
-RS1      s1_s     s1       {rbit}
-RS0      s0_s     s0       {rbit}
+RS4      s4_s     code4    {rbit}
+RS3      s3_s     code3    {rbit}
+RS2      s2_s     code2    {rbit}
+RS1      s1_s     code1    {rbit}
+RS0      s0_s     code0    {rbit}
 VB4      b4       0        {vddh*floor(bank/16)}
 VB3      b3       0        {vddh*(floor(bank/8)-2*floor(bank/16))}
 VB2      b2       0        {vddh*(floor(bank/4)-2*floor(bank/8))}
@@ -46,25 +47,21 @@ VB1      b1       0        {vddh*(floor(bank/2)-2*floor(bank/4))}
 VB0      b0       0        {vddh*(bank-2*floor(bank/2))}
 
 * ----------------------------------------------------------------------------
-* Tank, core, DAC, detector and buffer as in osc_top
+* Macro, inductors and loads, comparator clock held low
 * ----------------------------------------------------------------------------
 XLP      vdd      tank_p   0        osc_inductor
 XLN      vdd      tank_n   0        osc_inductor
-XCORE    tank_p   tank_n   tail     0        osc_core
-XBANK    tank_p   tank_n   b4 b3 b2 b1 b0 vdd 0  osc_cap_bank
-XDAC     tail     iref     nbias    s4 s3 s2 s1 s0 vddh 0  osc_tail_dac
-XBUF     tank_p   tank_n   lo_p     lo_n     nbias    vddh     vddh  0  osc_buffer
+VPD      pd       0        0
+VEN      en       0        {vddh}
+VCLK     clk_ref  0        0
+XANA     vdd vddh 0 iref pd tank_p tank_n b4 b3 b2 b1 b0
++        lo_p lo_n clk_ref en det_en code4 code3 code2 code1 code0 comp  osc_analog
 CLP      lo_p     0        50f
 CLN      lo_n     0        50f
-CWP      tank_p   0        20f      $ wiring between blocks, as in osc_top
-CWN      tank_n   0        20f
-CWT      tail     0        10f
+CCMP     comp     0        5f
 Venable  enable_s 0        {vddh}
 Renable  enable_s enable_in 100
 Xenable  det_en   enable_in vddh    0        sg13g2_buf_1
-Xdetector tank_p tank_n vdd det ref det_en nbias vddh 0  osc_peak_detector
-CWD      det      0        10f
-CWR      ref      0        10f
 
 * 1 mV differential imbalance at the start
 IKICK    tank_n   tank_p   pwl(0 0 1n 0 1.005n 28u 1.025n 28u 1.03n 0)

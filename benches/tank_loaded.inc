@@ -1,48 +1,43 @@
 * ----------------------------------------------------------------------------
 * tank_loaded.inc    tank after calibration, for the model's decks
 * ----------------------------------------------------------------------------
-* Core, tail DAC at code, bank at bank, buffer into 50 fF and the detector
-* with det_en low, wired as in osc_top. base = 0 opens the base switch too,
-* so the pair is off; the buffer's sink stays enabled.
+* The analog macro at tail code and bank code, with the buffer into 50 fF
+* and det_en low. base = 0 pulls en low, so the pair and the buffer's sinks
+* are off, as in standby.
 
 * supplies and bias block
 VDD      vdd      0        {vdd}
 VDDH     vddh     0        {vddh}
 VBG      bg       0        0.6
-XRBG     bg       bgs      0        rsil     w=0.5u   l=428u
+XRBG     bg       bgs      0        rsil          w=0.5u   l=428u
 VBGS     bgs      0        0
-FREF     vddh     iref     VBGS     0.1
-RREF     vddh     iref     10meg
+FREF     pgate    0        VBGS     0.1
+XMPD     pgate    pgate    vddh     vddh  sg13_lv_pmos  w=20u  l=2u  ng=2
+XMPO     iref     pgate    vddh     vddh  sg13_lv_pmos  w=20u  l=2u  ng=2
 
 * tail and bank codes as logic levels
-VS4      s4       0        {vddh*floor(code/16)}
-VS3      s3       0        {vddh*(floor(code/8)-2*floor(code/16))}
-VS2      s2       0        {vddh*(floor(code/4)-2*floor(code/8))}
-VS1      s1       0        {vddh*(floor(code/2)-2*floor(code/4))}
-VS0      s0       0        {vddh*(code-2*floor(code/2))}
-VSB      sb       0        {vddh*base}
-VB4      b4       0        {vddh*floor(bank/16)}
-VB3      b3       0        {vddh*(floor(bank/8)-2*floor(bank/16))}
-VB2      b2       0        {vddh*(floor(bank/4)-2*floor(bank/8))}
-VB1      b1       0        {vddh*(floor(bank/2)-2*floor(bank/4))}
-VB0      b0       0        {vddh*(bank-2*floor(bank/2))}
+VS4      code4    0        {vddh*floor(code/16)}
+VS3      code3    0        {vddh*(floor(code/8)-2*floor(code/16))}
+VS2      code2    0        {vddh*(floor(code/4)-2*floor(code/8))}
+VS1      code1    0        {vddh*(floor(code/2)-2*floor(code/4))}
+VS0      code0    0        {vddh*(code-2*floor(code/2))}
+VEN      en       0        {vddh*base}
+VPD      pd       0        0
+VDET     det_en   0        0
+VCLK     clk_ref  0        0
+VB4      bank4    0        {vddh*floor(bank/16)}
+VB3      bank3    0        {vddh*(floor(bank/8)-2*floor(bank/16))}
+VB2      bank2    0        {vddh*(floor(bank/4)-2*floor(bank/8))}
+VB1      bank1    0        {vddh*(floor(bank/2)-2*floor(bank/4))}
+VB0      bank0    0        {vddh*(bank-2*floor(bank/2))}
 
 * tank
 XLP      vdd      tank_p   0        osc_inductor
 XLN      vdd      tank_n   0        osc_inductor
-XCORE    tank_p   tank_n   tail     0        osc_core
-XBANK    tank_p   tank_n   b4 b3 b2 b1 b0 vdd 0  osc_cap_bank
-XDAC     tail     iref     nbias    s4 s3 s2 s1 s0 sb 0  osc_tail_dac
+XANA     vdd vddh 0 iref pd tank_p tank_n bank4 bank3 bank2 bank1 bank0
++        lo_p lo_n clk_ref en det_en code4 code3 code2 code1 code0 comp  osc_analog
 
 * loads
-XBUF     tank_p   tank_n   lo_p     lo_n     nbias    vddh     vddh  0  osc_buffer
 CLP      lo_p     0        50f
 CLN      lo_n     0        50f
-Xdetector tank_p tank_n vdd det ref 0 nbias vddh 0  osc_peak_detector
-
-* wiring between blocks, as in osc_top
-CWP      tank_p   0        20f
-CWN      tank_n   0        20f
-CWT      tail     0        10f
-CWD      det      0        10f
-CWR      ref      0        10f
+CCMP     comp     0        5f

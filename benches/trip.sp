@@ -56,7 +56,7 @@ Xgate    clk_comp clk_ref  det_en   vddh     0        sg13g2_lgcp_1
 Xdetector tank_p tank_n vdd det ref det_en nbias vddh 0  osc_peak_detector
 Xcompare det ref clk_comp comp vddh 0  osc_comparator
 Xcomp_in comp_cell comp    vddh     0        sg13g2_buf_1
-CWD      det      0        10f      $ wiring, as in osc_top
+CWD      det      0        10f      $ route to the comparator, estimate
 CWR      ref      0        10f
 
 * Trapezoidal steps of 40 ps keep the tank's amplitude, where Gear at 40 ps

@@ -33,13 +33,16 @@ VDD      vdd      0        {vdd}
 VDDH     vddh     0        {vddh}
 
 * bias block, 0.6 V across rsil copied at a tenth by a PMOS mirror, so that
-* the iref pin rises to the mirror's compliance in power-down
+* the iref pin rises to the mirror's compliance in power-down. The mirror's
+* own branch has a supply of its own, so that the power counts iref and
+* not the bias block.
+VBIAS    vbias    0        {vddh}
 VBG      bg       0        0.6
 XRBG     bg       bgs      0        rsil          w=0.5u   l=428u
 VBGS     bgs      0        0
 FREF     pgate    0        VBGS     0.1
-XMPD     pgate    pgate    vddh     vddh  sg13_lv_pmos  w=20u  l=2u  ng=2
-XMPO     iref     pgate    vddh     vddh  sg13_lv_pmos  w=20u  l=2u  ng=2
+XMPD     pgate    pgate    vbias    vbias  sg13_lv_pmos  w=20u  l=2u  ng=2
+XMPO     iref     pgate    vddh     vddh   sg13_lv_pmos  w=20u  l=2u  ng=2
 
 * reference clock, 20 MHz
 VCLK     clk_s    0        pulse(0 {vddh} 25n {tedge} {tedge} {25n-tedge} 50n)

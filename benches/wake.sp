@@ -6,8 +6,8 @@ wake-up of the analog macro from power-down at its stored code
 
 * The stored codes are the ones that whole calibrates at tt, ss_cold and
 * ff_hot, told apart here by vdd.
-.param tail_code = {vdd < 0.76 ? 4 : (vdd > 0.84 ? 14 : 8)}
-.param bank_code = {vdd < 0.76 ? 10 : (vdd > 0.84 ? 23 : 16)}
+.param tail_code = {vdd < 0.76 ? 5 : (vdd > 0.84 ? 14 : 8)}
+.param bank_code = {vdd < 0.76 ? 11 : (vdd > 0.84 ? 24 : 17)}
 .param twake     = 2n
 
 * ----------------------------------------------------------------------------

@@ -84,12 +84,14 @@ def main():
 
     # The deck's 20 ps step reads the tank 0.3 % low, so the frequency is
     # read again on the settled tank at the calibrated codes, at the fine
-    # step and at half of it.
-    fine, half = settled_window(folder, header, netlist, bank, result["code"], result["amp"])
-
-    print(f"freq_mhz = {half / 1e6:.3f}")
-    print(f"freq_fine_mhz = {fine / 1e6:.3f}")
-    print(f"freq_halving_mhz = {abs(half - fine) / 1e6:.3f}")
+    # step and at half of it. No frequency row takes mismatch samples, so a
+    # sample skips it.
+    corner = nominal_corner(header)
+    if corner is not None:
+        fine, half = settled_window(folder, header, netlist, bank, result["code"], result["amp"])
+        print(f"freq_mhz = {half / 1e6:.3f}")
+        print(f"freq_fine_mhz = {fine / 1e6:.3f}")
+        print(f"freq_halving_mhz = {abs(half - fine) / 1e6:.3f}")
     print(f"freq_coarse_mhz = {result['freq'] / 1e6:.3f}")
     print(f"amp_mv = {result['amp'] * 1e3:.2f}")
     print(f"settled_amp_mv = {result['settled'] * 1e3:.2f}")
@@ -102,7 +104,7 @@ def main():
 
     # At the typical corner's nominal die the search runs once more from
     # nbias at 0 V, the IP leaving power-down at the reset release.
-    if nominal_corner(header) == COLD_CORNER:
+    if corner == COLD_CORNER:
         spice.run(os.path.join("benches", "whole.sp"), "whole_cold", {"bank": bank, "cold": 1},
                   folder, header, netlist)
         cold = cold_code(folder)

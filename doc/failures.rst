@@ -577,3 +577,33 @@ detector is simulated finger by finger, and the DAC's iref diode, whose
 mismatch moves the threshold, stays apart too. The DAC's units and the
 buffer's sinks and switches are joined. A run of 60 samples in each view,
 started at tt, was stopped unfinished when this view was dropped.
+
+45. Macro LVS through the substrate alone
+-----------------------------------------
+
+The first layout of osc_analog failed LVS in signoff/osc_analog.toml. The
+DAC's vss spine had no metal path to the macro's vss rail, so the DAC's
+ground reached the rest only through the substrate ties, which netgen
+joins but signoff's substrate check refuses. A strap from the DAC's vss
+spine to the rail fixed it, and LVS of the macro then matched.
+
+46. Sleep deck lost the logic in its second run
+-----------------------------------------------
+
+The first sleep deck ran one transient with clk_ref held low and a second,
+after ``reset``, with clk_ref running. ngspice did not load the logic's
+co-simulation again for the second run and warned of mismatched input and
+output counts (5/0 and 8/0), and signoff read the run as giving no value,
+so both sleep rows went unmeasured. The deck now runs one transient of
+800 ns, clk_ref held low to 400 ns and running after it, and reads the
+two currents over 200 to 400 ns and 600 to 800 ns.
+
+47. Power row counted the bench's bias mirror
+---------------------------------------------
+
+When the bench's ideal iref source became a PMOS mirror from vddh, so that
+an open iref pin sits at the mirror's compliance in power-down, ``whole``
+at tt read 321.8 uW against 306.5 uW before. The mirror's own diode branch
+of 10 uA drew from vddh and was counted as the IP's power. Its branch now
+has a supply of its own, and the power again counts iref (from vddh) and
+the IP's own currents, not the bias block.

@@ -9,10 +9,13 @@ near weak inversion from a 5-bit tail DAC. A 5-bit switched-MIM bank sets
 the frequency. After each reset, a successive-approximation search sets the
 lowest tail code at which the peak detector and comparator see the amplitude
 target, then switches them off and stops its own clock. A common-source
-buffer drives the mixer's 50 fF inputs. The six analog blocks are drawn,
-and their figures come from the extracted layouts; the top level's wiring
-between blocks and the logic boundary of kit cells are schematics with
-estimated wire loads. Each table names the run that made it.
+buffer drives the mixer's 50 fF inputs. The six analog blocks, the
+power-down devices and the kit cells at the logic's edge form one drawn
+analog macro, osc_analog (section 12), simulated from its extracted layout.
+The search logic and its boundary of kit cells are placed by the chip
+beside the macro; in simulation they are a schematic of kit cells around
+the co-simulated logic, with estimated wire loads. Each table names the run
+that made it.
 
 2. Pins
 -------
@@ -29,6 +32,7 @@ iref                    input      10 uA bias current of the bandgap-over-rsil k
 clk_ref                 input      20 MHz reference clock
 rst_n                   input      asynchronous reset, its release starts calibration
 en                      input      oscillator enable, keeps the stored tail code
+pd                      input      power-down: iref off, nbias at vss, codes kept
 bank4 to bank0          input      capacitor-bank code
 lo_p, lo_n              output     buffered LO into 50 fF each
 tail4 to tail0          output     calibrated tail code (read-back)
@@ -38,8 +42,10 @@ cal_done                output     calibration done
 3. Operation
 ------------
 
-The search runs while en is high. It waits two reference cycles for the en
-synchroniser, raises det_en, and tests bits 4 to 0 in three cycles each:
+The search runs while en is high and pd low. After a reset or a
+power-down it waits four reference edges for the bias (section 13), and
+after en rises two for the en synchroniser. It then raises det_en and tests
+bits 4 to 0 in three cycles each:
 the comparator decides on the second edge after the code is set, 100 ns
 later, and the logic reads that decision on the edge after. A
 trial keeps its bit when the comparator sees the amplitude below target, and
@@ -404,3 +410,124 @@ detector's DC devices joined too, 30 trip samples read 6.58, 5.68 and
 over its row (design failure 44), so the detector stays finger by finger.
 The sigmas of the simulated view differ from the finger view's by less
 than a quarter, so no 60-sample runs were made.
+
+12. Analog macro
+----------------
+
+osc_analog holds the six drawn blocks, the six power-down devices and the
+13 kit cells at the logic's edge, placed by layout/osc_analog.py from the
+blocks' GDS. It measures 135.73 x 333.00 um (45,198 um2), over the plan's
+0.02 mm2, because the six blocks alone cover 20,016 um2 and the 133 um
+bank on the tank's axis sets the height. The core sits on the axis with
+the bank below it, whose two TopMetal1 planes carry the tank lines down to
+the detector. The detector and the comparator below it take the tank
+lines symmetrically, so det and ref drop straight onto the comparator's
+input gates. The buffer sits at the top edge beside the lo pins, the DAC
+beside the core with 6 um of tail line, and the power-down devices below
+the DAC at its iref and nbias ports. The supplies run as Metal5 rails the
+full height of the left edge, and the kit cells sit in one row at the
+bottom edge, where the logic's pins are. The same script writes the LEF
+abstract (build/lef/osc_analog.lef), CLASS BLOCK, with every pin on its
+own metal and every other metal as obstruction.
+
+The pins are listed below, with their centres in um from the macro's lower
+left corner.
+
+==============  =========  ==================  ====================================
+Pin             Metal      Centre (um)         Use
+==============  =========  ==================  ====================================
+ind_p, ind_n    TopMetal2  52.70 and 125.70,   tank lines to the two inductors,
+                           332.00              2 x 2 um
+lo_p, lo_n      Metal2     92.54 and 85.86,    LO into the mixer's 50 fF
+                           332.70
+vss             Metal5     1.20, full height   ground and substrate
+vddh            Metal5     4.60, full height   1.08 to 1.32 V
+vdd             Metal5     8.00, full height   0.72 to 0.88 V, bank and R_th
+iref            Metal3     0.30, 207.00        10 uA bias current in
+bank4 to bank0  Metal2     6.60 to 14.28,      bank code
+                           bottom edge
+code4 to code0  Metal2     16.16 to 25.76,     tail code from the logic
+                           bottom edge
+en              Metal2     28.20, bottom edge  enable, gates the tail switches
+pd              Metal2     32.03, bottom edge  power-down
+det_en          Metal2     34.44, bottom edge  detector and comparator clock enable
+clk_ref         Metal2     37.85, bottom edge  comparator clock before its gate
+comp            Metal3     41.50, bottom edge  comparator decision to the logic
+==============  =========  ==================  ====================================
+
+signoff/osc_analog.toml checks the macro: zero DRC errors in the kit's
+deck, an LVS match of the flattened layout against ip/osc_analog.spice,
+capacitance extraction, and signoff's LEF check; a planted swap of the lo
+pins (tests/cases/faults/lo_pins_swapped.patch) fails its LVS. The
+macro's wiring adds about 10.9 and 10.7 fF to ind_p and ind_n beyond the
+blocks' own 121.1 fF a side, within the 20 fF estimate it replaces, and
+nothing to lo_p and lo_n, which keep the buffer's own 1.56 fF a side
+(within 3 fF, because the LO has 6 % margin at 85 C with slow passives).
+Its own rows read the tank's small-signal capacitance a side at 1.5 GHz,
+tail code 8 and det_en high, against the bank's reach with the 10 nH
+inductor and the 50 fF at its tank end: at most 1062 fF at bank code 0
+(1509 MHz) and at least 1089 fF at code 31 (1491 MHz).
+
+.. image:: plots/osc_analog_layout.png
+
+The plot is made by doc/plots/osc_analog_layout.py from the GDS that
+``make layout`` writes.
+
+13. Standby and power-down
+--------------------------
+
+The IP has three states, set by en and pd.
+
+============  ====  ====  ==========================================================
+State         en    pd    Behaviour
+============  ====  ====  ==========================================================
+Active        1     0     oscillates at the stored code, or calibrates after a reset
+Standby       0     0     tail off, iref flows and nbias stays settled
+Power-down    x     1     iref path open, nbias and the follower's gate held at vss
+============  ====  ====  ==========================================================
+
+In standby each rising en restarts the oscillator at the stored code
+within the start-up row's 200 ns. In power-down an NMOS switch opens the
+iref pin, so the bias block's output rises to its compliance and carries
+no current, and a second NMOS holds nbias at vss, so that every copy of
+iref is off. The tail, bank codes and cal_done are kept. A power-down
+during a search abandons it, as en low does, and the search starts again
+once pd falls.
+
+nbias carries about 5.5 pF, which iref alone recharges from 0 V in 160 to
+240 ns. On leaving power-down a source follower from vddh charges nbias
+until a sense device of four iref units outruns its 1 uA load, about
+100 mV below the working level, and iref brings the rest. The logic waits
+four reference edges after a reset or the fall of pd before its first
+trial, so the first decision comes at least 300 ns after the bias was
+released, while nbias settles within 1 % in 155 to 210 ns.
+
+The pin sequence for a wake-up is: bank pins and stored code unchanged, pd
+low, en high (before, with or after pd). For a new calibration, rst_n is
+pulsed low; with pd high at the reset, the search waits for pd to fall.
+
+The table gives the power-down current (vdd, vddh and iref together,
+bench ``sleep``, clk_ref held low, a transient after a reset in
+power-down) and the wake-up from nbias and iref at 0 V (bench ``wake``,
+the extracted macro at the stored codes of section 4, from pd falling to
+90 % of the settled amplitude), from ``signoff sim`` runs of the working
+tree that became revision ac9ad40.
+
+===================================  ===============  ========  ========  ========
+Figure                               Limit            tt        ss_cold   ff_hot
+===================================  ===============  ========  ========  ========
+Power-down current (nA)              500 (tt),        29.5                1187
+                                     3000 (ff_hot)
+Power-down current, clk_ref running                   934                 3002
+(nA)
+Wake-up from power-down (ns)         at most 500      204.4     197.9     202.9
+nbias within 1 % (ns)                                 184.0     155.3     210.5
+Amplitude after wake-up (mV)                          195.5     171.7     212.3
+===================================  ===============  ========  ========  ========
+
+The wake-up aim of 200 ns is met at ss_cold only. A search from a reset
+in power-down with nbias at 0 V (``whole`` at tt, run again from the
+power-down state) ends at code 8, the code of the run with the bias
+settled (row cold_bias_code). The limits of the power-down rows are the
+project's own: at a 1 % duty cycle the active power of about 306 uW
+averages 3.1 uW, and 0.5 uA at 1.2 V adds 0.6 uW to it.

@@ -315,7 +315,12 @@ osc_cap_bank       18.4 x 133.2    25          241.6
 osc_peak_detector  73.2 x 99.0     99          447.4
 osc_comparator     93.6 x 31.6     111         513.2
 osc_buffer         69.1 x 40.0     64          174.7
+osc_analog         135.7 x 333.0   568
 =================  ==============  ==========  ==================
+
+The macro's row is from signoff/osc_analog.toml in ``signoff run`` of the
+working tree that became revision a5e1d9d; its layout is described in
+section 12.
 
 .. image:: plots/layout.png
 
@@ -376,10 +381,13 @@ Netlist            Finger by finger  Simulated
 =================  ================  ==========
 osc_tail_dac       163               24
 osc_buffer         64                8
-``whole``          616               421
+osc_analog         568               390
 =================  ================  ==========
 
-The counts of ``whole`` include the 134 devices of the kit cells. The
+``whole``, the model, tuning, step, range, wake and macro_tank simulate
+the macro, whose flat netlist holds the kit cells' devices and the DAC
+and buffer joined as in their own views (ip/join_fingers.py with --only on
+the DAC's and buffer's inner nets). The
 table below compares the two views, from ``signoff sim`` runs. The trip
 was run with ``-D view=fingers`` on the working tree that became revision
 5ffa8f1, whose trials read comp as the clock falls, and in the simulated
@@ -415,7 +423,7 @@ than a quarter, so no 60-sample runs were made.
 ----------------
 
 osc_analog holds the six drawn blocks, the six power-down devices and the
-13 kit cells at the logic's edge, placed by layout/osc_analog.py from the
+14 kit cells at the logic's edge, placed by layout/osc_analog.py from the
 blocks' GDS. It measures 135.73 x 333.00 um (45,198 um2), over the plan's
 0.02 mm2, because the six blocks alone cover 20,016 um2 and the 133 um
 bank on the tank's axis sets the height. The core sits on the axis with

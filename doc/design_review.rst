@@ -327,9 +327,13 @@ reset. Each case below stands with its fix and the run that covers it.
      - With en low after a reset osc_top still draws iref, 11.3 uA at tt
        from vddh, four times the average active power at a 1 % duty cycle.
      - eats the product's power
-     - A power-down pin that stops iref, with a wake-up from nbias at 0 V,
-       comes with the analog macro.
-     - open, listed as power_down in signoff/pending.
+     - A power-down pin pd opens the iref path and holds nbias at vss; a
+       source follower with a sense device recharges nbias on the wake-up
+       (datasheet, section 13). Standby (en low) keeps iref, as the
+       start-up row needs.
+     - bench ``sleep`` (rows sleep_current at tt and sleep_current_hot at
+       ff_hot) and bench ``wake`` (row wake_time at three corners), on the
+       extracted macro.
 
 5. Review of the plan for the drawn analog, the macro and its sleep
 --------------------------------------------------------------------
@@ -351,14 +355,19 @@ analog macro and its sleep state found the cases below.
        overruns the 200 ns start-up row.
      - Standby (en low, iref kept) and a separate power-down pin whose
        wake-up is judged from nbias at 0 V.
-     - open, listed as power_down in signoff/pending; the start-up row
-       covers standby.
+     - bench ``wake`` from nbias and iref at 0 V (row wake_time, at most
+       500 ns at three corners); the start-up row covers standby.
    * - P7
      - A calibration whose bias is still rising reads the ramp and ends
        near code 17.
      - The logic waits a bias-settle count whenever the bias may have
        been off.
-     - open, listed as bias_settle in signoff/pending.
+     - logic bench cases "cold bias at reset", "cold bias after
+       power-down" and "cold bias after reset in power-down", whose bias
+       reads below target for five periods (with a wait of one edge they
+       end at code 17, as the finding says); row cold_bias_code, a search
+       in ``whole`` at tt from a reset in power-down against the run with
+       the bias settled; row settle.
    * - P8
      - The trip bench read comp 6 ns after its clock edge, and the
        StrongARM decides only in the clock's high phase.
@@ -376,7 +385,12 @@ analog macro and its sleep state found the cases below.
        other configurations under nice were starved past signoff's
        time-out (design failure 38). Netlists
        with joined fingers were 3.6 times faster but changed the
-       mismatch draws (design failures 35 and 36).
+       mismatch draws (design failures 35 and 36). Power-down and
+       wake-up are short decks from the power-down state (``sleep``,
+       0.8 us at tt and ff_hot; ``wake``, 0.5 us at three corners), and
+       ``whole`` runs on the macro once, in the main configuration; the
+       search from a cold bias runs once, at tt, and the mismatch samples
+       of ``whole`` skip the fine-step window, which no sampled row reads.
      - CI time of each landing (design review, R23); ci_time and
        whole_time stay open.
    * - P10
@@ -386,7 +400,10 @@ analog macro and its sleep state found the cases below.
        at that crossing, and the drawn buffer keeps 1.56 fF a side on lo.
      - row buffer_gain_hot_slow of signoff/crossings.toml; ``whole`` at
        ss_hot_wcs gave an LO of 161.0 mV with the drawn buffer (signoff
-       sim of revision 9e065dd, detector and comparator still schematic).
+       sim of revision 9e065dd, detector and comparator still schematic);
+       the extraction of the drawn macro, whose buffer sits at the lo
+       pins' edge and whose wiring adds nothing to the buffer's own
+       1.56 fF a side on lo (datasheet, section 12).
 
 6. Review of the drawn analog
 -----------------------------
@@ -529,3 +546,20 @@ function.
        the drawn halves match the schematic in LVS.
    * - osc_buffer
      - Each rsil load is five segments in series with end dummies.
+   * - osc_analog
+     - The macro measures 135.7 x 333.0 um (0.045 mm2) against the plan's
+       0.02 mm2, which the six blocks alone (0.020 mm2) fill. The bank
+       lies on the tank's axis below the core rather than beside it, so
+       that its two TopMetal1 planes carry the tank lines to the detector
+       symmetrically; the DAC sits beside the core with 6 um of tail line,
+       and the comparator below the detector.
+   * - osc_analog
+     - Leaving power-down, nbias is recharged by a source follower from
+       vddh that a sense device of four iref units turns off about 100 mV
+       below the working level, rather than by a one-shot pulse, so that
+       no timing element is needed and the charge stops by the bias
+       itself.
+   * - trip bench
+     - The trip bench still simulates the DAC, detector and comparator
+       blocks on an ideal tank, because the macro would add about 20
+       core-minutes to CI (macro_trip in signoff/pending).

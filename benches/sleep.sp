@@ -1,6 +1,6 @@
-supply current of the oscillator IP in power-down
+supply current of the oscillator IP in power-down and standby
 * ----------------------------------------------------------------------------
-* sleep.sp    osc_top current in power-down
+* sleep.sp    osc_top current in power-down and standby
 * ----------------------------------------------------------------------------
 .include $ROOT/ip/osc_inductor.spice
 .include $ROOT/ip/osc_control.spice
@@ -27,13 +27,15 @@ VIREF    iref_s   iref     0
 * ----------------------------------------------------------------------------
 * Pins
 * ----------------------------------------------------------------------------
-* Reset released at 10 ns with pd high throughout; clk_ref held low up to
-* 400 ns and at 20 MHz after it. One run serves both, because the logic's
-* co-simulation is not loaded again by a second run.
+* Reset released at 10 ns in power-down; clk_ref held low up to 400 ns and
+* at 20 MHz up to 800 ns; then standby, pd and en low with clk_ref held
+* low, where iref and nbias settle within 300 ns. One run serves all three,
+* because the logic's co-simulation is not loaded again by a second run.
 VRST     rst_n    0        pwl(0 0 10n 0 11n {vddh})
-VPD      pd       0        {vddh}
-VEN      en       0        {vddh}
-VCLK     clk_ref  0        pulse(0 {vddh} 425n 1n 1n 24n 50n)
+VPD      pd       0        pwl(0 {vddh} 800n {vddh} 801n 0)
+VEN      en       0        pwl(0 {vddh} 800n {vddh} 801n 0)
+VCLKRAW  clk_raw  0        pulse(0 {vddh} 425n 1n 1n 24n 50n)
+BCLK     clk_ref  0        v = (time < 800n) ? v(clk_raw) : 0
 VB4      bank4    0        {vddh}
 VB3      bank3    0        0
 VB2      bank2    0        0
@@ -49,13 +51,16 @@ CLN      lo_n     0        50f
 .control
 set num_threads=1
 save i(VDD) i(VDDH) i(VIREF)
-tran 100p 800n
+tran 100p 1400n
 let total = -i(VDD) - i(VDDH) + i(VIREF)
 meas tran held_a avg total from=200n to=400n
 meas tran running_a avg total from=600n to=800n
+meas tran standby_a avg total from=1200n to=1400n
 let held_na = held_a * 1e9
 let running_na = running_a * 1e9
+let standby_ua = standby_a * 1e6
 echo "current_na = $&held_na"
 echo "current_clock_na = $&running_na"
+echo "standby_ua = $&standby_ua"
 .endc
 .end

@@ -142,24 +142,28 @@ $(BUILD)/crossings/%.txt: logic layout joined
 # ----------------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------------
-# The main configuration runs beside a lane that takes the others one after
-# another, longest first, and the two lanes' -j add up to the cores, so the
-# simulators side by side never outnumber them. With 6 and 2 jobs on 8
-# cores the lane ended after 16 min and the main configuration after 30, so
-# the lane has one core in eight. Each log ends with its
-# configuration's CPU time, its simulators' included, and its wall time,
-# for the core-minute budget in the README. Every configuration runs at one
-# priority, because under nice the crossings' range runs were starved past
-# signoff's time-out (design failure 38).
-CORES       := $(shell nproc)
-MAIN_CORES  := $(shell echo $$(( $(CORES) * 7 / 8 > 0 ? $(CORES) * 7 / 8 : 1 )))
-LANE_CORES  := $(shell echo $$(( $(CORES) - $(MAIN_CORES) > 0 ? $(CORES) - $(MAIN_CORES) : 1 )))
-CONFIGS      = $(filter-out %.limits.toml %.inc.toml,$(wildcard signoff/*.toml))
-MAIN_CONFIG := signoff/oscillator.toml
-LANE_ORDER  := crossings osc_peak_detector osc_comparator osc_buffer osc_tail_dac \
-               osc_cap_bank osc_core
-LANE_CONFIGS = $(LANE_ORDER:%=signoff/%.toml) \
-               $(filter-out $(MAIN_CONFIG) $(LANE_ORDER:%=signoff/%.toml),$(CONFIGS))
+# The main configuration runs beside the crossings, and the two -j add up
+# to the cores, so the simulators side by side never outnumber them. The
+# block and macro configurations follow the main one with its cores, the
+# detector and comparator first, while the crossings go on beside them. In
+# the run of revision d4ce94a the main configuration took 220 core-minutes
+# and the crossings 36, each near 37 min of wall time, and a lane of one
+# core that took the crossings and then the others in turn ended 12 min
+# after the main configuration. Each log ends with its configuration's CPU
+# time, its simulators' included, and its wall time, for the core-minute
+# budget in the README. Every configuration runs at one priority, because
+# under nice the crossings' range runs were starved past signoff's
+# time-out (design failure 38).
+CORES        := $(shell nproc)
+MAIN_CORES   := $(shell echo $$(( $(CORES) * 7 / 8 > 0 ? $(CORES) * 7 / 8 : 1 )))
+LANE_CORES   := $(shell echo $$(( $(CORES) - $(MAIN_CORES) > 0 ? $(CORES) - $(MAIN_CORES) : 1 )))
+CONFIGS       = $(filter-out %.limits.toml %.inc.toml,$(wildcard signoff/*.toml))
+MAIN_CONFIG  := signoff/oscillator.toml
+LANE_CONFIG  := signoff/crossings.toml
+BLOCK_ORDER  := osc_peak_detector osc_comparator osc_analog osc_buffer osc_tail_dac \
+                osc_cap_bank osc_core
+BLOCK_CONFIGS = $(BLOCK_ORDER:%=signoff/%.toml) \
+                $(filter-out $(MAIN_CONFIG) $(LANE_CONFIG) $(BLOCK_ORDER:%=signoff/%.toml),$(CONFIGS))
 
 test: logic layout joined
 	$(PYTHON) -m pytest -q
@@ -171,10 +175,11 @@ test: logic layout joined
 	  cat $$log.cpu >> $$log; \
 	  echo "wall time $$(( $$(date +%s) - start )) s" >> $$log; return $$rc; }; \
 	status=0; \
-	run $(MAIN_CONFIG) $(MAIN_CORES) & main=$$!; \
-	for config in $(LANE_CONFIGS); do run $$config $(LANE_CORES) || status=1; done; \
-	wait $$main || status=1; \
-	for config in $(MAIN_CONFIG) $(LANE_CONFIGS); do \
+	run $(LANE_CONFIG) $(LANE_CORES) & lane=$$!; \
+	run $(MAIN_CONFIG) $(MAIN_CORES) || status=1; \
+	for config in $(BLOCK_CONFIGS); do run $$config $(MAIN_CORES) || status=1; done; \
+	wait $$lane || status=1; \
+	for config in $(MAIN_CONFIG) $(LANE_CONFIG) $(BLOCK_CONFIGS); do \
 	  echo "==== signoff run $$config"; \
 	  cat $(BUILD)/logs/$$(basename $$config .toml).log; \
 	done; \

@@ -9,11 +9,15 @@ successive-approximation search in SystemVerilog sets the lowest tail code
 at which a replica-referenced peak detector and a StrongARM comparator see
 the amplitude target. The detector and comparator are switched off after
 the search. A common-source buffer drives the mixer's 50 fF inputs. All six
-analog blocks are drawn by klayout.db scripts from the kit's PCells, pass
-the kit's DRC and LVS, and are simulated from their extracted netlists,
-the DAC's and buffer's DC devices with their fingers joined.
-The top level's wiring between blocks and the kit cells at the logic
-boundary are still schematics.
+analog blocks are drawn by klayout.db scripts from the kit's PCells and
+placed, with the power-down devices and the kit cells at the logic's edge,
+in one analog macro, osc_analog, with its LEF abstract. The blocks and the
+macro pass the kit's DRC and LVS, and the macro is simulated from its
+extracted netlist, the DAC's and buffer's DC devices with their fingers
+joined. A power-down pin pd cuts iref for a low duty cycle, and the
+logic waits for the bias before its first trial. The search logic is
+placed by the chip beside the macro; in simulation its kit-cell boundary
+is a schematic.
 
 ```
             vdd (0.8 V)                                   vddh (1.2 V)
@@ -25,6 +29,10 @@ boundary are still schematics.
              |  osc_cap_bank <-- bank[4:0] pins                osc_comparator <-- clk_ref gated
              +------ tail ---------+                                    | comp
                osc_tail_dac <-- iref, nbias to all     osc_sar (logic) -+--> tail[4:0], cal_done
+                    ^                                        ^
+                    pd: iref off, nbias held at vss          pd, rst_n, en
+
+   osc_analog (drawn macro): every block above but the inductors and osc_sar
 ```
 
 ## Results

@@ -74,45 +74,52 @@ tt, and the mismatch of section 6 comes on top of it.
 ------------------
 
 The table gives the figures of the bench ``whole`` at each corner, at the
-bank code that the model's frequency part picks in the same run, on the six
-extracted blocks (transistors), from the ``.ci/run`` on a clean clone of
-revision 6e0861d with HOME empty, with the DAC and buffer simulated with
-their DC fingers joined (section 11). The amplitude, LO and power are read 220
-to 320 ns after the wake-up, when the wake-up's overshoot of about 18 % has
-decayed.
+bank code that the model's frequency part picks in the same run, on the
+extracted analog macro (transistors), from the ``.ci/run`` on a clean
+clone of revision 75ce59f with HOME empty, with the DAC and buffer
+simulated with their DC fingers joined (section 11). The amplitude, LO
+and power are read 220 to 320 ns after the wake-up, when the wake-up's
+overshoot of about 18 % has decayed.
 
 =============================  ==============  ========  ========  ========
 Figure                         Limit           tt        ss_cold   ff_hot
 =============================  ==============  ========  ========  ========
-Bank code (model)                              16        10        23
-Frequency, model (MHz)                         1501.0    1502.4    1499.6
-Frequency (MHz)                1491 to 1509    1500.4    1502.4    1500.0
-Frequency at 5 ps (MHz)                        1500.1    1502.2    1499.8
-Frequency at 20 ps (MHz)                       1495.7    1497.7    1495.4
-Differential amplitude (mV)    160 to 240      192.3     188.6     206.6
-Start-up from 1 mV (ns)        at most 200     17.7      18.4      17.1
-Settle (reference cycles)      at most 40      18        18        18
-Tail code                                      8         4         14
-Power after calibration (uW)   at most 500     306.5     (239.6)   (396.6)
-LO differential peak (mV)      at least 150    194.3     189.9     203.2
+Bank code (model)                              17        11        24
+Frequency, model (MHz)                         1499.6    1500.1    1500.9
+Frequency (MHz)                1491 to 1509    1499.6    1501.2    1500.9
+Frequency at 5 ps (MHz)                        1499.4    1501.0    1500.7
+Frequency at 20 ps (MHz)                       1495.1    1496.7    1496.4
+Differential amplitude (mV)    160 to 240      193.4     184.8     210.0
+Start-up from 1 mV (ns)        at most 200     19.1      19.7      17.1
+Settle (reference cycles)      at most 40      20        17        20
+Tail code                                      8         5         14
+Power after calibration (uW)   at most 500     309.3     (228.5)   (402.6)
+LO differential peak (mV)      at least 150    195.6     177.1     206.9
 =============================  ==============  ========  ========  ========
+
+The settle count includes the four reference edges that the logic waits
+for the bias after the reset; at ss_cold the search ends three cycles
+sooner, because its last trial is kept. The power includes iref (10 uA
+from vddh) and the 1 uA of the wake-up charge's load, and not the bias
+block's own branch.
 
 Power in parentheses lies outside its row, which holds at tt. The
 frequency is read on the settled tank at the calibrated tail code and the
 model's bank code, kicked to the amplitude that ``whole`` reached, over
 16 ns at a step of 2.5 ps. Halving the step from 5 ps moved it by 0.21 MHz
 at every corner (row frequency_halving, at most 0.3 MHz), and the 20 ps
-step of the whole run reads 4.5 to 4.7 MHz lower. The model fits its tank
+step of the whole run reads 4.3 to 4.6 MHz lower. The model fits its tank
 run at 5 ps.
 
 5. Model
 --------
 
-The model bench (``model``) simulates the blocks at the corner it is
-given: the bank one bit at a time, the inductor, the tail DAC into the
-pair at every code (current and the pair's differential conductance), the
-idle tank's loss from 1.2 to 1.9 GHz, and the loaded tank (det_en low, the
-buffer into 50 fF) from a kick. Its equations, per tank side, are
+The model bench (``model``) simulates the blocks and the macro at the
+corner it is given: the bank one bit at a time, the inductor, the tail
+DAC into the pair at every code (current and the pair's differential
+conductance), and on the extracted macro the idle tank's loss from 1.2 to
+1.9 GHz (en low) and the loaded tank (det_en low, the buffer into 50 fF)
+from a kick. Its equations, per tank side, are
 
 - f(b) = 1 / (2 pi sqrt(L C(b))), C(b) = C_fixed + C_bank0 + sum of b_k C_k,
   with L from the inductor at 10 MHz and C_fixed fitted on one tank run at
@@ -128,36 +135,34 @@ The calibrated code is the lowest whose amplitude reaches 187.5 mV x 1.03,
 the loop's trip raised by the unloading when det_en falls. The amplitude
 is judged against the transistors 2 and 4 codes either side of the fit
 code. The table gives the bench's figures at each corner, from the
-``.ci/run`` of revision 6e0861d, on the six extracted blocks.
+``.ci/run`` of revision 75ce59f, on the extracted macro.
 
 =================================  ========  ========  ========
 Figure                             tt        ss_cold   ff_hot
 =================================  ========  ========  ========
-Bank code                          16        10        23
-Predicted frequency (MHz)          1501.0    1502.4    1499.6
-Error over half a bank step        0.38      0.78      0.17
-Fit tail code                      9         5         13
-Scale k                            1.308     1.344     1.276
-R_p a side (Ohm)                   921.0     1096.4    773.3
-Loaded Q                           9.77      11.62     8.21
-Calibrated code, model             8         5         13
-Amplitude error, worst (%)         1.23      1.82      1.18
-Noise factor F                     2.14      2.39      2.04
-Phase noise at 1 MHz, estimate     -109.9    -111.5    -108.6
+Bank code                          17        11        24
+Predicted frequency (MHz)          1499.6    1500.1    1500.9
+Error over half a bank step        0.14      0.04      0.39
+Fit tail code                      8         5         13
+Scale k                            1.255     1.161     1.240
+R_p a side (Ohm)                   945.8     1131.2    791.4
+Loaded Q                           10.04     12.00     8.40
+Calibrated code, model             8         6         13
+Amplitude error, worst (%)         2.89      6.09      2.00
+Noise factor F                     2.20      2.44      2.09
+Phase noise at 1 MHz, estimate     -109.9    -111.2    -108.7
 =================================  ========  ========  ========
 
-The model picks its bank code for the frequency read at 5 ps. Against
-the 2.5 ps reading of ``whole`` at the same code it is 0.7 MHz high at
-tt, equal at ss_cold and 0.4 MHz low at ff_hot. Fitted at the old 20 ps
-step, it picked codes 16, 10 and 23 on the schematic detector and buffer
-(CI run of revision 3ca40f9). Fitted at 5 ps, the same blocks gave 17, 11
-and 24, and the eight crossings one code more at six of them (ss_cold_bcs
-26, tt_cold_bcs 25, ff_cold_bcs 24, ff_hot_low 23, tt_core_high and
-tt_core_low 17) and the same at ff_hot_wcs (9) and ss_hot_wcs (10), in
-single ``signoff sim`` runs of the working tree that became revision
-fa200d1. The drawn detector and buffer load the tank differently from the
-estimates they replace, and the picks at the corners are 16, 10 and 23
-again.
+The model picks its bank code for the frequency read at 5 ps, and against
+the 2.5 ps reading of ``whole`` at the same code it is equal at tt,
+1.1 MHz low at ss_cold and equal at ff_hot. On the six extracted blocks
+with the 20 fF estimate of the tank lines it picked 16, 10 and 23 (CI run
+of revision 6e0861d); the macro's own tank wiring of about 11 fF a side
+raises the tank's frequency, and the picks move up by one code. At
+ss_cold the model's calibrated code is one above the search's, and its
+worst amplitude error of 6.09 % is at code 1, near start-up. Fitted at the
+old 20 ps step on the schematic detector and buffer it picked 16, 10 and
+23 (CI run of revision 3ca40f9).
 
 The phase noise is an estimate in every table and plot: ngspice has no
 periodic noise analysis, and F comes from .noise of the tank with the pair
@@ -176,9 +181,10 @@ is outside the codes judged there.
 The calibrated amplitude's spread is judged by the trip bench (tail DAC
 for nbias, detector and comparator, all extracted, on a driven tank) at 30
 fixed-seed samples at each corner, and by six samples of ``whole`` at tt.
-The table gives the figures of the ``.ci/run`` of revision 6e0861d, with
-the detector finger by finger and the DAC's units joined (section 11). The
-3-sigma range is the mean plus and minus three sample sigmas.
+The table gives the figures of the ``.ci/run`` of revision 75ce59f, with
+the detector finger by finger and the DAC's units joined (section 11); the
+trip bench still runs on the blocks, not the macro. The 3-sigma range is
+the mean plus and minus three sample sigmas.
 
 ===============================  ==============  ========  ========  ========
 Figure                           Limit           tt        ss_cold   ff_hot
@@ -214,10 +220,13 @@ group once, 30 trip samples at tt read a sigma of 7.8 mV against 4.91 mV
 (the trip decks of the CI run of revision 9ba9dbc, run again on joined
 netlists, design failure 35).
 Six samples of
-``whole`` at tt give 192.4 to 211.4 mV with a sample sigma of 7.88 mV,
-over the 7 mV aim of the plan; three settle on code 8 and three on code 9.
-In the CI run of revision 1f50093, every block finger by finger, they gave
-191.5 to 209.0 mV with a sigma of 6.66 mV; the two views draw other dies.
+``whole`` at tt on the extracted macro give 187.4 to 214.6 mV with a
+sample sigma of 10.2 mV, over the 7 mV aim of the plan; four settle on
+code 8 and two on code 9, the two highest amplitudes. On the six blocks
+they gave 192.4 to 211.4 mV with a sigma of 7.88 mV (CI run of revision
+6e0861d), and every block finger by finger 191.5 to 209.0 mV with a sigma
+of 6.66 mV (revision 1f50093); each netlist draws other dies, and a
+six-sample sigma has a standard error near 30 %.
 
 7. Crossings
 ------------
@@ -247,6 +256,14 @@ falls to 174.7 mV, which gives a calibrated 191.1 mV. The comparator
 bench fails at ss_cold_bcs as at ss_cold (no decision at 0.7 V common
 mode, design failure 37); at the other crossings it decides both signs,
 within 8.1 ns at 0.1 mV.
+
+The crossings configuration of CI runs the range and step benches at the
+eight crossings on the extracted macro. In the ``.ci/run`` of revision
+75ce59f, code 0 alone gave 196.1 and 206.9 mV at tt_cold_bcs and
+ff_cold_bcs, above the trip (code0_below_trip, pending), and 114.2 mV at
+ss_cold_bcs, below it; the largest amplitude step was 11.69 % at
+tt_cold_bcs, within that configuration's 12 % row, and the buffer's gain
+at 85 C with wcs passives and 0.72/1.08 V was 0.861.
 
 8. Block figures
 ----------------
@@ -478,7 +495,7 @@ inductor and the 50 fF at its tank end: at most 1062 fF at bank code 0
 
 .. image:: plots/osc_analog_layout.png
 
-The plot is made by doc/plots/osc_analog_layout.py from the GDS that
+The plot is made by doc/plot_layout.py from the GDS that
 ``make layout`` writes.
 
 13. Standby and power-down
@@ -516,10 +533,10 @@ pulsed low; with pd high at the reset, the search waits for pd to fall.
 
 The table gives the power-down current (vdd, vddh and iref together,
 bench ``sleep``, clk_ref held low, a transient after a reset in
-power-down) and the wake-up from nbias and iref at 0 V (bench ``wake``,
-the extracted macro at the stored codes of section 4, from pd falling to
-90 % of the settled amplitude), from ``signoff sim`` runs of the working
-tree that became revision ac9ad40.
+power-down), the standby current of the same run after pd and en fall,
+and the wake-up from nbias and iref at 0 V (bench ``wake``, the extracted
+macro at the stored codes of section 4, from pd falling to 90 % of the
+settled amplitude), from the ``.ci/run`` of revision 75ce59f.
 
 ===================================  ===============  ========  ========  ========
 Figure                               Limit            tt        ss_cold   ff_hot
@@ -528,12 +545,14 @@ Power-down current (nA)              500 (tt),        29.5                1187
                                      3000 (ff_hot)
 Power-down current, clk_ref running                   934                 3002
 (nA)
-Wake-up from power-down (ns)         at most 500      204.4     197.9     202.9
-nbias within 1 % (ns)                                 184.0     155.3     210.5
-Amplitude after wake-up (mV)                          195.5     171.7     212.3
+Standby current (uA)                                  STANDBY_TT          STANDBY_FF
+Wake-up from power-down (ns)         at most 500      204.1     187.8     206.6
+nbias within 1 % (ns)                                 184.0     154.9     210.2
+Amplitude after wake-up (mV)                          193.8     185.3     210.5
 ===================================  ===============  ========  ========  ========
 
-The wake-up aim of 200 ns is met at ss_cold only. A search from a reset
+The wake-up aim of 200 ns is met at ss_cold only; the start-up from
+standby is section 4's, 17.1 to 19.7 ns. A search from a reset
 in power-down with nbias at 0 V (``whole`` at tt, run again from the
 power-down state) ends at code 8, the code of the run with the bias
 settled (row cold_bias_code). The limits of the power-down rows are the

@@ -207,6 +207,15 @@ def port(name, text):
     return ports[(name, text)]
 
 
+def strap_to_rail(block, net, strap_x):
+    """A supply port on Metal3 out to strap_x, then on Metal4 to its Metal5 rail."""
+    x, y = port(block, net)
+    wire("metal3", strap_x, y, x, y)
+    stack(strap_x, y, "metal3", "metal4")
+    wire("metal4", strap_x, y, RAILS[net], y, 0.4)
+    stack(RAILS[net], y, "metal4", "metal5")
+
+
 blocks = {name: read_block(name) for name in BLOCKS}
 labels = {name: texts for name, (_, texts) in blocks.items()}
 extent = {name: cell.dbbox() for name, (cell, _) in blocks.items()}
@@ -536,12 +545,7 @@ for net in ("det", "ref"):
 
 # detector's left edge
 for net in ("vdd", "vddh"):
-    x, y = port("osc_peak_detector", net)
-    strap_x = detector.left - 0.8
-    wire("metal3", strap_x, y, x, y)
-    stack(strap_x, y, "metal3", "metal4")
-    wire("metal4", strap_x, y, RAILS[net], y, 0.4)
-    stack(RAILS[net], y, "metal4", "metal5")
+    strap_to_rail("osc_peak_detector", net, detector.left - 0.8)
 ring_y = detector.bottom + 20.0
 box("metal1", detector.left - 1.0, ring_y - 0.3, detector.left + 0.6, ring_y + 0.3)
 stack(detector.left - 0.8, ring_y, "metal1", "metal4")
@@ -556,12 +560,7 @@ wire("metal3", row_x + DETECTOR_BIAS, y, x, y)
 
 # comparator's left edge
 for net in ("vddh", "vss"):
-    x, y = port("osc_comparator", net)
-    strap_x = comparator.left - 0.7
-    wire("metal3", strap_x, y, x, y)
-    stack(strap_x, y, "metal3", "metal4")
-    wire("metal4", strap_x, y, RAILS[net], y, 0.4)
-    stack(RAILS[net], y, "metal4", "metal5")
+    strap_to_rail("osc_comparator", net, comparator.left - 0.7)
 x, y = port("osc_comparator", "clk")
 square("via2", clock_x, y, 0.19)
 wire("metal3", clock_x, y, x, y)

@@ -38,107 +38,81 @@ is a schematic.
 ## Results
 
 The table gives the specification's rows and the project's main rows at
-each corner, on the six extracted analog blocks and the schematics of the
-top level's wiring and the logic boundary, from the `.ci/run` on a clean
-clone of revision 6e0861d with HOME empty (exit 0, 1828 s). The DAC and
-buffer are simulated with the fingers of their DC devices joined, the
-other blocks finger by finger (datasheet, section 11). The bank code is
-the model's pick in each run. The rows phase_noise, model_agreement and
+each corner, on the extracted analog macro and the schematic of the
+logic's kit-cell boundary, from the `.ci/run` on a clean clone of
+revision 75ce59f with HOME empty (exit 0, CI_SECONDS s). The DAC and buffer are
+simulated with the fingers of their DC devices joined, the other blocks
+finger by finger (datasheet, section 11). The bank code is the model's
+pick in each run. The rows phase_noise, model_agreement and
 model_frequency come from the model bench, whose parameters come from
-block and tank runs on the same netlists at the same corner; the others
-from transistor runs.
+block and tank runs on the same netlists at the same corner; the trip rows
+from the trip bench on the DAC, detector and comparator blocks; the
+others from transistor runs of the macro.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| frequency (MHz, at 2.5 ps) | 1491 to 1509 | 1500.35 | 1502.40 | 1499.98 | met |
-| frequency_halving (MHz, 5 to 2.5 ps) | at most 0.3 | 0.210 | 0.212 | 0.209 | met |
-| frequency at the 20 ps step of whole (MHz) | | 1495.7 | 1497.7 | 1495.4 | |
-| bank code (model) | | 16 | 10 | 23 | |
-| startup (ns) | at most 200 | 17.7 | 18.4 | 17.1 | met |
-| amplitude (mV) | 160 to 240 | 192.25 | 188.60 | 206.57 | met |
-| amplitude_mismatch (mV, 6 samples at tt) | 160 to 240 | 192.4 to 211.4, sigma 7.88 | | | met |
-| settle (cycles) | at most 40 | 18 | 18 | 18 | met |
-| power (uW) | at most 500 at tt | 306.5 | (239.6) | (396.6) | met |
-| lo_typical, lo (mV) | at least 150 | 194.3 | 189.9 | 203.2 | met |
-| phase_noise (dBc/Hz, estimate) | at most -102 | -109.9 | -111.5 | -108.6 | met |
-| phase_noise_stretch (estimate) | at most -107 | -109.9 | -111.5 | -108.6 | met, gates nothing |
-| model_agreement (%) | at most 10 | 1.23 | 1.82 | 1.18 | met |
-| model_frequency (error over half a step) | at most 1 | 0.38 | 0.78 | 0.17 | met |
+| frequency (MHz, at 2.5 ps) | 1491 to 1509 | 1499.59 | 1501.24 | 1500.87 | met |
+| frequency_halving (MHz, 5 to 2.5 ps) | at most 0.3 | 0.210 | 0.210 | 0.209 | met |
+| frequency at the 20 ps step of whole (MHz) | | 1495.1 | 1496.7 | 1496.4 | |
+| bank code (model) | | 17 | 11 | 24 | |
+| startup (ns) | at most 200 | 19.1 | 19.7 | 17.1 | met |
+| amplitude (mV) | 160 to 240 | 193.44 | 184.81 | 210.03 | met |
+| amplitude_mismatch (mV, 6 samples at tt) | 160 to 240 | 187.4 to 214.6, sigma 10.2 | | | met |
+| settle (cycles) | at most 40 | 20 | 17 | 20 | met |
+| power (uW) | at most 500 at tt | 309.3 | (228.5) | (402.6) | met |
+| lo_typical, lo (mV) | at least 150 | 195.6 | 177.1 | 206.9 | met |
+| phase_noise (dBc/Hz, estimate) | at most -102 | -109.9 | -111.2 | -108.7 | met |
+| phase_noise_stretch (estimate) | at most -107 | -109.9 | -111.2 | -108.7 | met, gates nothing |
+| model_agreement (%) | at most 10 | 2.89 | 6.09 | 2.00 | met |
+| model_frequency (error over half a step) | at most 1 | 0.14 | 0.04 | 0.39 | met |
+| bank_reach (tuning, error over half a step) | at most 1 | 0.64 | 0.96 | 0.85 | met |
 | loop_trip (mV) | 185 to 190 | 186.5 | 180.9 | 192.1 | missed at ss_cold and ff_hot, pending |
 | loop_trip_sigma (mV, 30 samples) | at most 6.8 | 4.96 | 4.32 | | met |
 | loop_trip_3sigma (mV, 30 samples) | 155.3 to 213.8 | 172.1 to 201.9 | 167.4 to 193.4 | 174.7 to 211.0 | met |
 | comparator_delay (ns at 0.1 mV) | at most 15 | 3.2 | no decision at 0.7 V | 2.3 | missed at ss_cold, pending |
 | comparator_negative (-1 mV right at 0.3 and 0.7 V) | right | right | wrong at 0.7 V | right | missed at ss_cold, pending |
-| amplitude_step (%) | at most 9 | 8.87 | 9.00 | 7.74 | met |
+| amplitude_step (%) | at most 9 | 8.79 | 8.56 | 8.52 | met |
+| sleep_current, sleep_current_hot (nA, power-down) | at most 500 at tt, 3000 at ff_hot | 29.5 | | 1187 | met |
+| wake_time (ns, from power-down) | at most 500 | 204.1 | 187.8 | 206.6 | met |
+| cold_bias_code (code from nbias at 0 V less code settled) | 0 | 0 | | | met |
 | logic_bench, logic_reset | 0 failures, 0 unknown | 0, 0 | | | met |
-| flow_violations, flow_slack_slow, flow_slack_fast | 0, at least 0 ns | 0, 0.390 ns, 0.137 ns | | | met |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0, at least 0 ns | 0, 0.374 ns, 0.125 ns | | | met |
 
-Power in parentheses is outside the row, which holds at tt only. Each
-drawn block passes the kit's DRC and LVS in its own configuration and
-gives SIGNOFF PASS, but the comparator, which is OPEN on its delay and
--1 mV rows at ss_cold, where it does not fire at 0.7 V common mode
-(design failures 37 to 42). The crossings configuration is OPEN on
-code0_below_trip. The six samples' sigma of 7.88 mV is over the plan's
-7 mV, against 6.66 mV finger by finger; the two views draw other dies, and
-the trip's 30 samples meet their rows (pending as amplitude_sigma).
+Power in parentheses is outside the row, which holds at tt only. The
+analog macro osc_analog (135.7 x 333.0 um) and each drawn block pass the
+kit's DRC and LVS in their own configurations and give SIGNOFF PASS, the
+macro with its LEF check and its tank rows, but the comparator, which is
+OPEN on its delay and -1 mV rows at ss_cold, where it does not fire at
+0.7 V common mode (design failures 37 to 42). The crossings configuration
+is OPEN on code0_below_trip at tt_cold_bcs and ff_cold_bcs. The six
+samples' sigma of 10.2 mV is over the plan's 7 mV (pending as
+amplitude_sigma); the trip's 30 samples meet their rows.
 
-The `.ci/run` on a clean clone of revision 05f50b5 with HOME empty took
-1789 s (29.8 min) on 8 cores, with the same figures as the run of 6e0861d
-above, and the run of revision 9e72191, whose trip bench differs only in
-how its control script keeps a trial's figures, took 1861 s (31.0 min)
-with the same figures again. The main configuration runs with 7 jobs
-beside a lane of one job that takes the other configurations in turn;
-they ended after 1578 s and 1764 s in the first of these runs and after
-1670 s and 1833 s in the second, so the 30 min aim is met in one of the
-two and stays listed as ci_time. Each configuration's CPU time, its
-simulators' included, and its wall time in the run of 05f50b5 are listed
-below.
+CI_PARAGRAPH
 
 | Configuration | CPU (core-minutes) | Wall (min) |
 |---|---|---|
-| oscillator (main, 7 jobs) | 156.5 | 26.3 |
-| crossings (1 job) | 19.4 | 19.6 |
-| osc_peak_detector | 3.5 | 3.6 |
-| osc_comparator | 3.5 | 3.6 |
-| osc_buffer | 1.5 | 1.5 |
-| osc_tail_dac | 0.7 | 0.7 |
-| osc_cap_bank | 0.3 | 0.3 |
-| osc_core | 0.2 | 0.2 |
-| all | 185.6 | 29.8 for the CI run |
+CI_TABLE
 
-With 6 jobs and a lane of 2 (revision 6e0861d) the run took 1828 s, the
-main configuration 1801 s and the lane 985 s. The revisions after 9e72191
-change only documents and pending rows; CI was not run on them.
+The slowest run of each bench under CI's load in the run of revision
+d4ce94a is listed below with the CPU summed over its runs, each from its
+run folder's times; every slowest run took at most half its time-out.
 
-The landed revision 850ee1c used 504 core-minutes in its own run and failed
-on a clean clone after 112.6 min (design failure 43). The main
-configuration's nine `whole` runs took at most 9.3 min each and its 93
-trip runs at most 35 s each, under CI's load in the run of 05f50b5, and
-every bench's slowest run took at most half its time-out. The datasheet
-(doc/datasheet.rst, section 11) compares the netlist views.
-
-The CPU time of each bench at tt, with every block finger by finger
-(revision 850ee1c) and as now simulated, is listed below. Each figure is
-one `signoff sim` run, signoff's own preparation included, on the 8 cores
-shared with two to eight other runs, so these are not idle-core figures.
-The trip's trials are also shorter now (design review, R23), and
-`detector` runs its three temperatures side by side.
-
-| Bench | Before (s) | After (s) |
-|---|---|---|
-| whole | 761 | 506 |
-| trip | 71.5 | 35.8 |
-| range | 108.4 | 75.0 |
-| step | 103.9 | 54.1 |
-| tuning | 86.6 | 60.0 |
-| model | 107.5 | 50.6 |
-| detector | 90.4 | 83.5 |
-| comparator | 63.5 | 65.7 |
-| control | 133.4 | 134.4 |
-| buffer | 27.5 | 5.7 |
-| dac | 11.8 | 4.4 |
-| bank | 3.2 | 3.2 |
-| core | 2.9 | 2.7 |
+| Bench | Runs | Slowest (s) | Sum (min) |
+|---|---|---|---|
+| whole (with the cold-bias search at tt) | 9 | 1131 | 111.8 |
+| trip | 93 | 37 | 46.3 |
+| control | 3 | 194 | 9.5 |
+| step | 3 | 153 | 7.2 |
+| tuning | 3 | 231 | 6.8 |
+| model | 3 | 136 | 6.7 |
+| wake | 3 | 143 | 6.7 |
+| detector | 12 | 33 | 5.2 |
+| range | 3 | 110 | 5.1 |
+| comparator | 3 | 78 | 3.7 |
+| sleep | 2 | 50 | 1.6 |
+| flow | 1 | 72 | 1.2 |
+| buffer, dac, bank, core, logic, kit_rules | 16 | 6 | 0.5 |
 
 Open items are listed in signoff/pending, which CI prints.
 

@@ -332,12 +332,13 @@ osc_cap_bank       18.4 x 133.2    25          241.6
 osc_peak_detector  73.2 x 99.0     99          447.4
 osc_comparator     93.6 x 31.6     111         513.2
 osc_buffer         69.1 x 40.0     64          174.7
-osc_analog         135.7 x 333.0   568
+osc_analog         135.7 x 333.0   568         2586.9
 =================  ==============  ==========  ==================
 
-The macro's row is from signoff/osc_analog.toml in ``signoff run`` of the
-working tree that became revision a5e1d9d; its layout is described in
-section 12.
+The macro's row is from signoff/osc_analog.toml in the ``.ci/run`` of
+revision 75ce59f; its wiring holds the blocks' own 1998 fF and about
+589 fF of straps, rails and kit-cell wiring, and its layout is described
+in section 12.
 
 .. image:: plots/layout.png
 
@@ -543,16 +544,18 @@ Figure                               Limit            tt        ss_cold   ff_hot
 ===================================  ===============  ========  ========  ========
 Power-down current (nA)              500 (tt),        29.5                1187
                                      3000 (ff_hot)
-Power-down current, clk_ref running                   934                 3002
+Power-down current, clk_ref running                   952                 3019
 (nA)
-Standby current (uA)                                  STANDBY_TT          STANDBY_FF
+Standby current (uA)                                  11.62               12.44
 Wake-up from power-down (ns)         at most 500      204.1     187.8     206.6
 nbias within 1 % (ns)                                 184.0     154.9     210.2
 Amplitude after wake-up (mV)                          193.8     185.3     210.5
 ===================================  ===============  ========  ========  ========
 
 The wake-up aim of 200 ns is met at ss_cold only; the start-up from
-standby is section 4's, 17.1 to 19.7 ns. A search from a reset
+standby is section 4's, 17.1 to 19.7 ns. Standby draws 11.62 uA at tt,
+of which 10 uA is iref and about 1 uA the load of the wake-up charge's
+sense node, against 29.5 nA in power-down. A search from a reset
 in power-down with nbias at 0 V (``whole`` at tt, run again from the
 power-down state) ends at code 8, the code of the run with the bias
 settled (row cold_bias_code). The limits of the power-down rows are the

@@ -40,7 +40,7 @@ is a schematic.
 The table gives the specification's rows and the project's main rows at
 each corner, on the extracted analog macro and the schematic of the
 logic's kit-cell boundary, from the `.ci/run` on a clean clone of
-revision 75ce59f with HOME empty (exit 0, CI_SECONDS s). The DAC and buffer are
+revision 75ce59f with HOME empty (exit 0, 2609 s). The DAC and buffer are
 simulated with the fingers of their DC devices joined, the other blocks
 finger by finger (datasheet, section 11). The bank code is the model's
 pick in each run. The rows phase_noise, model_agreement and
@@ -88,31 +88,60 @@ is OPEN on code0_below_trip at tt_cold_bcs and ff_cold_bcs. The six
 samples' sigma of 10.2 mV is over the plan's 7 mV (pending as
 amplitude_sigma); the trip's 30 samples meet their rows.
 
-CI_PARAGRAPH
+The `.ci/run` on a clean clone of revision 75ce59f with HOME empty took
+2609 s (43.5 min) on 8 cores and 276.9 core-minutes, over the 30 min aim
+(pending as ci_time). The main configuration runs with 7 jobs beside the
+crossings with one, and the block and macro configurations follow the
+main one with its 7 jobs. The run of revision d4ce94a, the same code with
+one lane that took the crossings and then the others in turn, gave the
+same figures and took 2921 s. Against the 185.6 core-minutes of revision
+05f50b5 (1789 s), the macro's flat netlist, whose detector, comparator and
+kit cells now load every tank bench and whose coupling capacitors join the
+blocks, makes `whole` 1.4 times and step and range 2 to 3 times slower.
+The new benches took 6.8 core-minutes for `wake` (0.5 us at three
+corners), 2.8 for `sleep` (1.4 us of an idle IP at two corners), about
+6.5 for the search from a cold bias inside `whole` (1.06 us at tt, an
+estimate from the deck's length), and 1.0 for signoff/osc_analog.toml.
+Each configuration's CPU time, its simulators' included, and its wall
+time are listed below.
 
 | Configuration | CPU (core-minutes) | Wall (min) |
 |---|---|---|
-CI_TABLE
+| oscillator (main, 7 jobs) | 226.6 | 39.2 |
+| crossings (1 job, beside the main) | 37.9 | 38.0 |
+| osc_peak_detector (7 jobs) | 4.7 | 1.1 |
+| osc_comparator (7 jobs) | 3.9 | 1.3 |
+| osc_buffer (7 jobs) | 1.5 | 0.5 |
+| osc_analog (7 jobs) | 1.0 | 0.4 |
+| osc_tail_dac (7 jobs) | 0.7 | 0.2 |
+| osc_cap_bank (7 jobs) | 0.3 | 0.1 |
+| osc_core (7 jobs) | 0.3 | 0.1 |
+| all | 276.9 | 43.5 for the CI run |
+
+The revisions after 75ce59f change documents, pending rows, the layout
+plot script and one helper of the macro's layout script, whose GDS and LEF
+were compared with the run's (klayout LayoutDiff, identical; LEF
+byte-equal); CI was not run on them.
 
 The slowest run of each bench under CI's load in the run of revision
-d4ce94a is listed below with the CPU summed over its runs, each from its
+75ce59f is listed below with the time summed over its runs, each from its
 run folder's times; every slowest run took at most half its time-out.
 
 | Bench | Runs | Slowest (s) | Sum (min) |
 |---|---|---|---|
-| whole (with the cold-bias search at tt) | 9 | 1131 | 111.8 |
-| trip | 93 | 37 | 46.3 |
-| control | 3 | 194 | 9.5 |
-| step | 3 | 153 | 7.2 |
-| tuning | 3 | 231 | 6.8 |
-| model | 3 | 136 | 6.7 |
-| wake | 3 | 143 | 6.7 |
-| detector | 12 | 33 | 5.2 |
-| range | 3 | 110 | 5.1 |
-| comparator | 3 | 78 | 3.7 |
-| sleep | 2 | 50 | 1.6 |
-| flow | 1 | 72 | 1.2 |
-| buffer, dac, bank, core, logic, kit_rules | 16 | 6 | 0.5 |
+| whole (with the cold-bias search at tt) | 9 | 1139 | 111.6 |
+| trip | 93 | 36 | 48.0 |
+| control | 3 | 187 | 9.2 |
+| step | 3 | 155 | 7.5 |
+| model | 3 | 147 | 7.2 |
+| tuning | 3 | 224 | 6.8 |
+| wake | 3 | 145 | 6.8 |
+| range | 3 | 125 | 5.7 |
+| detector | 12 | 32 | 5.2 |
+| comparator | 3 | 72 | 3.6 |
+| sleep | 2 | 89 | 2.8 |
+| flow | 1 | 82 | 1.4 |
+| buffer, dac, bank, core, logic, kit_rules | 14 | 4 | 0.5 |
 
 Open items are listed in signoff/pending, which CI prints.
 

@@ -619,13 +619,12 @@ and 1199 capacitors, 475 more than the blocks' own, of which 560 are
 under 0.1 fF; ``whole`` took about 12 min a run under CI's load against
 9.3, and step and range two to three times their time on the blocks. The
 new benches add about 16 core-minutes (wake, sleep and the search from a
-cold bias). Three changes were made before that run or after it: the
-search from a cold bias ends at 1.06 us rather than running the whole
-timeline, the mismatch samples of ``whole`` skip the fine-step window
-(about 1 min each), and the block and macro configurations follow the
-main one with its 7 jobs instead of queueing behind the crossings on one
-core, which brought the run of revision 75ce59f to 2609 s with the same
-figures. The trip bench stays on the blocks (macro_trip), which keeps
+cold bias). That run already held two changes, the search from a cold
+bias ending at 1.06 us rather than running the whole timeline, and the
+mismatch samples of ``whole`` skipping the fine-step window (about 1 min
+each). A third, the block and macro configurations following the main one
+with its 7 jobs instead of queueing behind the crossings on one core,
+brought the run of revision 75ce59f to 2609 s with the same figures. The trip bench stays on the blocks (macro_trip), which keeps
 about 20 core-minutes out. Lumping the smallest coupling capacitors to
 ground was not tried, because the netlist would then read another circuit
 than the one signoff matched. ci_time stays listed.

@@ -544,8 +544,7 @@ Figure                               Limit            tt        ss_cold   ff_hot
 ===================================  ===============  ========  ========  ========
 Power-down current (nA)              500 (tt),        29.5                1187
                                      3000 (ff_hot)
-Power-down current, clk_ref running                   952                 3019
-(nA)
+Power-down, clk_ref running (nA)                      952                 3019
 Standby current (uA)                                  11.62               12.44
 Wake-up from power-down (ns)         at most 500      204.1     187.8     206.6
 nbias within 1 % (ns)                                 184.0     154.9     210.2

@@ -33,12 +33,7 @@ XLQ      0        q        0        osc_inductor
 * With en low every tail switch is open, so the pair carries no current and
 * the loss read here is the tank's own: inductors, bank, buffer and detector
 * with det_en low, and the macro's wiring.
-VBG      bg       0        0.6
-XRBG     bg       bgs      0        rsil          w=0.5u   l=428u
-VBGS     bgs      0        0
-FREF     pgate    0        VBGS     0.1
-XMPD     pgate    pgate    vddh     vddh  sg13_lv_pmos  w=20u  l=2u  ng=2
-XMPO     iref     pgate    vddh     vddh  sg13_lv_pmos  w=20u  l=2u  ng=2
+.include $ROOT/benches/bias_block.inc
 VOFF     off      0        0
 VB4      b4       0        {vddh*floor(bank/16)}
 VB3      b3       0        {vddh*(floor(bank/8)-2*floor(bank/16))}

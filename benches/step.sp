@@ -20,12 +20,7 @@ amplitude step at the code that the search settles on
 * ----------------------------------------------------------------------------
 VDD      vdd      0        {vdd}
 VDDH     vddh     0        {vddh}
-VBG      bg       0        0.6
-XRBG     bg       bgs      0        rsil          w=0.5u   l=428u
-VBGS     bgs      0        0
-FREF     pgate    0        VBGS     0.1
-XMPD     pgate    pgate    vddh     vddh  sg13_lv_pmos  w=20u  l=2u  ng=2
-XMPO     iref     pgate    vddh     vddh  sg13_lv_pmos  w=20u  l=2u  ng=2
+.include $ROOT/benches/bias_block.inc
 
 * ----------------------------------------------------------------------------
 * Tail and bank codes as logic levels

@@ -26,12 +26,16 @@ def nominal_corner(header):
     return first[2:].strip()
 
 
+def logic_levels(data):
+    """Half of vddh, the logic threshold, and the tail read-back bits, MSB first."""
+    level = 0.5 * float(np.median(data["v(vddh)"]))
+    return level, [data[f"v(tail{bit})"] for bit in range(4, -1, -1)]
+
+
 def figures(folder):
     data = measure.read_wrdata(os.path.join(folder, "whole.txt"))
     time = data["time"]
-    vddh = float(np.median(data["v(vddh)"]))
-    level = 0.5 * vddh
-    code_bits = [data[f"v(tail{bit})"] for bit in range(4, -1, -1)]
+    level, code_bits = logic_levels(data)
 
     # reset and enable edges
     release = measure.rising_crossings(time, data["v(rst_n)"], level)
@@ -64,8 +68,7 @@ def figures(folder):
 
 def cold_code(folder):
     data = measure.read_wrdata(os.path.join(folder, "whole.txt"))
-    level = 0.5 * float(np.median(data["v(vddh)"]))
-    code_bits = [data[f"v(tail{bit})"] for bit in range(4, -1, -1)]
+    level, code_bits = logic_levels(data)
     done = measure.code_value(data["time"], [data["v(cal_done)"]], level, data["time"][-1])
     if done != 1:
         raise measure.MeasureError("the search from a cold bias did not end")

@@ -11,11 +11,12 @@
 
 * Timeline. Reset and enable end in low phases of the clock, whose edges
 * rise at 25 ns + k x 50 ns. The first trial waits four edges for the bias,
-* and the search lowers det_en near 1.03 us (1.18 us with the code 0 trial), and the amplitude before the disable is read over
-* the 60 ns before toff. The tank rings down in a few ns, so 30 ns
-* off is a cold start. After the wake-up nbias recovers with a time
-* constant near 50 ns and the amplitude overshoots by about 18 %, so the
-* final figures are read over the last 100 ns, 220 to 320 ns after ton.
+* the search lowers det_en near 1.03 us (1.18 us with the code 0 trial),
+* and the amplitude before the disable is read over the 60 ns before toff.
+* The tank rings down in a few ns, so 30 ns off is a cold start. After the
+* wake-up nbias recovers with a time constant near 50 ns and the amplitude
+* overshoots by about 18 %, so the final figures are read over the last
+* 100 ns, 220 to 320 ns after ton.
 .param treset    = 10n
 .param tenable   = 20n
 .param toff      = 1.25u
@@ -32,17 +33,8 @@
 VDD      vdd      0        {vdd}
 VDDH     vddh     0        {vddh}
 
-* bias block, 0.6 V across rsil copied at a tenth by a PMOS mirror, so that
-* the iref pin rises to the mirror's compliance in power-down. The mirror's
-* own branch has a supply of its own, so that the power counts iref and
-* not the bias block.
-VBIAS    vbias    0        {vddh}
-VBG      bg       0        0.6
-XRBG     bg       bgs      0        rsil          w=0.5u   l=428u
-VBGS     bgs      0        0
-FREF     pgate    0        VBGS     0.1
-XMPD     pgate    pgate    vbias    vbias  sg13_lv_pmos  w=20u  l=2u  ng=2
-XMPO     iref     pgate    vddh     vddh   sg13_lv_pmos  w=20u  l=2u  ng=2
+* bias block, whose own branch the power does not count
+.include $ROOT/benches/bias_block.inc
 
 * reference clock, 20 MHz
 VCLK     clk_s    0        pulse(0 {vddh} 25n {tedge} {tedge} {25n-tedge} 50n)

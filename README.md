@@ -204,7 +204,7 @@ pending list.
 | ip/ | one subcircuit a file: the six leaf blocks, the analog macro osc_analog, the inductor model, the logic boundary and the top level; write_dac.py and write_bank.py type out the DAC and bank unit arrays; join_fingers.py joins the fingers of DC devices in an extracted netlist |
 | layout/ | one klayout.db script for each of the six drawn blocks and one for the analog macro and its LEF abstract, and the project's own kit-rule script (LU.b and wide-line spacing) |
 | logic/ | the search in synthesisable SystemVerilog and its co-simulation wrapper |
-| benches/ | ngspice decks, one per block, the trip, range, step and tuning benches, the macro's tank capacitance, the power-down current (sleep) and the wake-up from power-down (wake), the whole circuit with its command (whole.py), the model's decks and its command benches (model.py, sweep.py, drift.py), the logic bench and its generated model table, and lc_step.sp, the time-step error on an ideal LC (run by hand) |
+| benches/ | ngspice decks, one per block, the trip, range, step and tuning benches, the macro's tank capacitance, the power-down current (sleep) and the wake-up from power-down (wake), the bench bias block for the iref pin (bias_block.inc), the whole circuit with its command (whole.py), the model's decks and its command benches (model.py, sweep.py, drift.py), the logic bench and its generated model table, and lc_step.sp, the time-step error on an ideal LC (run by hand) |
 | osc/ | measurement code (zero crossings, envelopes, start-up, settle cycles, power), the model's equations (model.py), its block runs (model_runs.py) and the deck runner (spice.py) |
 | flow/ | the stock OpenROAD flow of the search logic: its settings, constraints and driver script |
 | tests/cases/ | tests of the measurement code, the model, the finger-joining script and the kit-rule script, and the planted faults |

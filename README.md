@@ -121,7 +121,9 @@ time are listed below.
 The revisions after 75ce59f change documents, pending rows, the layout
 plot script and one helper of the macro's layout script, whose GDS and LEF
 were compared with the run's (klayout LayoutDiff, identical; LEF
-byte-equal); CI was not run on them.
+byte-equal), and gather the bench bias block of six decks into one include
+and a helper of whole.py, after which signoff sim of those benches at tt
+gave the run's figures exactly; CI was not run on them.
 
 The slowest run of each bench under CI's load in the run of revision
 75ce59f is listed below with the time summed over its runs, each from its

@@ -8,26 +8,31 @@ BUILD   := build
 
 .SECONDARY:
 
-.PHONY: all logic logic-bench logic-model layout joined whole bench bench-fingers drift sweep crossings test clean
+.PHONY: all logic logic-bench logic-model layout joined whole bench bench-fingers drift sweep calibrate crossings test clean
 
 all: logic
 
 # ----------------------------------------------------------------------------
 # Logic image for the co-simulation
 # ----------------------------------------------------------------------------
-logic: $(BUILD)/logic/osc_sar.vvp
+logic: $(BUILD)/logic/osc_sar.vvp $(BUILD)/logic/count_cosim.vvp
 
-$(BUILD)/logic/osc_sar.vvp: logic/osc_sar.sv logic/osc_sar_cosim.sv
+$(BUILD)/logic/osc_sar.vvp: logic/osc_count.sv logic/osc_sar.sv logic/osc_sar_cosim.sv
 	mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ -s osc_sar_cosim logic/osc_sar.sv logic/osc_sar_cosim.sv
+	iverilog -g2012 -o $@ -s osc_sar_cosim logic/osc_count.sv logic/osc_sar.sv logic/osc_sar_cosim.sv
+
+# window counter alone, for the count testbench
+$(BUILD)/logic/count_cosim.vvp: logic/osc_count.sv benches/count_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ -s count_cosim logic/osc_count.sv benches/count_cosim.sv
 
 # self-checking bench, figures for signoff
 logic-bench: $(BUILD)/logic/logic_tb.vvp
 	vvp -n $<
 
-$(BUILD)/logic/logic_tb.vvp: logic/osc_sar.sv benches/logic_tb.sv benches/logic_model.svh
+$(BUILD)/logic/logic_tb.vvp: logic/osc_count.sv logic/osc_sar.sv benches/logic_tb.sv benches/logic_model.svh
 	mkdir -p $(dir $@)
-	iverilog -g2012 -I benches -o $@ -s logic_tb logic/osc_sar.sv benches/logic_tb.sv
+	iverilog -g2012 -I benches -o $@ -s logic_tb logic/osc_count.sv logic/osc_sar.sv benches/logic_tb.sv
 
 # ----------------------------------------------------------------------------
 # Layout of the drawn blocks
@@ -111,6 +116,15 @@ sweep: layout joined
 	    --out $(BUILD)/signoff/sweep_$$corner > $(BUILD)/sweep_$$corner.txt 2>&1 & \
 	done; wait
 	cat $(BUILD)/sweep_*.txt
+
+# transistors from reset through the amplitude and bank searches at 5 ps,
+# recorded in the datasheet; hours of CPU a corner
+calibrate: logic layout joined
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim $(CONFIG) calibrate --corner $$corner --samples 0 \
+	    --out $(BUILD)/signoff/calibrate_$$corner > $(BUILD)/calibrate_$$corner.txt 2>&1 & \
+	done; wait
+	cat $(BUILD)/calibrate_*.txt
 
 # model amplitudes for the logic bench, from the model at the three corners
 logic-model: layout joined

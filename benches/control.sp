@@ -50,9 +50,16 @@ Ren        en_drive    en      1k
 * ----------------------------------------------------------------------------
 * Device under test
 * ----------------------------------------------------------------------------
+* The frequency calibration is off, its inputs are tied low and its
+* outputs left open.
 Vpd        pd          0       0
 Xdut       clk_ref rst_n en pd comp code4 code3 code2 code1 code0 det_en
-+          tail4 tail3 tail2 tail1 tail0 cal_done vddh vss  osc_control
++          tail4 tail3 tail2 tail1 tail0 cal_done
++          vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++          vss vss vss vss vss vss vss vss vss
++          bank4 bank3 bank2 bank1 bank0 fine5 fine4 fine3 fine2 fine1 fine0
++          count_en window locked bank_out4 bank_out3 bank_out2 bank_out1 bank_out0
++          fine_out5 fine_out4 fine_out3 fine_out2 fine_out1 fine_out0 vddh vss  osc_control
 
 * ----------------------------------------------------------------------------
 * Kit cells of the analog macro at the logic's edge

@@ -7,8 +7,8 @@ import sys
 
 sys.path.insert(0, os.getcwd())
 from osc import measure, model, spice  # noqa: E402
-from osc.model_runs import (OFFSET, TARGET_AMP, TARGET_FREQ, frequency_part,  # noqa: E402
-                             loss_part, noise_part, tank_runs)
+from osc.model_runs import (OFFSET, TARGET_AMP, TARGET_FREQ, fll_runs, fll_terms,  # noqa: E402
+                             frequency_part, loss_part, noise_part, tank_runs)
 
 # The model is judged 2 and 4 codes either side of its fit code, about 15
 # and 30 % of amplitude away, where the search's last trials fall.
@@ -42,6 +42,9 @@ def main():
     predicted = [amp_by_code[c] for c in checks]
     error, worst = model.worst_error_pct(predicted, measured)
 
+    # frequency against the three codes, for the calibration's model
+    fll = fll_terms(fll_runs(folder, header, netlist, fit, code, amp_by_code), fit, code)
+
     # Leeson estimate at the calibrated code
     factor = model.noise_factor(noise, r_diff, temp)
     q = model.loaded_q(r_diff, freq, fit["inductance"])
@@ -64,10 +67,16 @@ def main():
     print(f"q_loaded = {q:.3f}")
     print(f"noise_factor = {factor:.3f}")
     print(f"pn_dbc = {pn:.2f}")
+    print(f"fll_centre_mhz = {fll['fll_centre'] / 1e6:.3f}")
+    print(f"fine_lsb_mhz = {fll['fine_lsb'] / 1e6:.4f}")
+    print(f"c_fine_step_ff = {fll['c_fine_step'] * 1e15:.4f}")
+    print(f"tail_pull_mhz = {fll['tail_pull'] * fll['fll_centre'] / 1e6:.4f}")
+    print(f"prescaler_pull_pct = {abs(fll['prescaler_pull']) * 100:.4f}")
+    print(f"bank_model_error_mhz = {fll['bank_model_error'] / 1e6:.4f}")
 
     record = dict(fit, temp=temp, r_diff=r_diff, amp_by_code=amp_by_code, tail_code=code,
                   check_codes=checks, check_freq=[f for f, _ in runs], check_amp=measured,
-                  noise_factor=factor, q=q, pn_dbc=pn)
+                  noise_factor=factor, q=q, pn_dbc=pn, **fll)
     with open(os.path.join(folder, "model.json"), "w") as handle:
         json.dump(record, handle, indent=1, default=float)
 

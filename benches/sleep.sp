@@ -4,6 +4,8 @@ supply current of the oscillator IP in power-down and standby
 * ----------------------------------------------------------------------------
 .include $ROOT/ip/osc_inductor.spice
 .include $ROOT/ip/osc_control.spice
+.include $ROOT/ip/osc_prescaler.spice
+.include $ROOT/ip/osc_fine_bank.spice
 .include $ROOT/ip/osc_top.spice
 
 * ----------------------------------------------------------------------------
@@ -42,8 +44,11 @@ VB2      bank2    0        0
 VB1      bank1    0        0
 VB0      bank0    0        0
 
+* fll_en, track and target low: the bank pins set the code
 XTOP     vdd vddh 0 iref pd clk_ref rst_n en bank4 bank3 bank2 bank1 bank0
-+        lo_p lo_n tail4 tail3 tail2 tail1 tail0 cal_done  osc_top
++        lo_p lo_n tail4 tail3 tail2 tail1 tail0 cal_done
++        0 0 0 0 0 0 0 0 0 0 0 0 0 0 locked bank_out4 bank_out3 bank_out2 bank_out1 bank_out0
++        fine_out5 fine_out4 fine_out3 fine_out2 fine_out1 fine_out0  osc_top
 CLP      lo_p     0        50f
 CLN      lo_n     0        50f
 

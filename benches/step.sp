@@ -51,6 +51,12 @@ VEN      en       0        {vddh}
 VCLK     clk_ref  0        0
 XANA     vdd vddh 0 iref pd tank_p tank_n b4 b3 b2 b1 b0
 +        lo_p lo_n clk_ref en det_en code4 code3 code2 code1 code0 comp  osc_analog
+
+* fine bank at code 32 and prescaler off, as with fll_en low
+.param trim_fine  = 32
+.param trim_count = 0
+.include $ROOT/benches/tank_trim.inc
+
 CLP      lo_p     0        50f
 CLN      lo_n     0        50f
 CCMP     comp     0        5f

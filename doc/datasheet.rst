@@ -33,11 +33,20 @@ clk_ref                 input      20 MHz reference clock
 rst_n                   input      asynchronous reset, its release starts calibration
 en                      input      oscillator enable, keeps the stored tail code
 pd                      input      power-down: iref off, nbias at vss, codes kept
-bank4 to bank0          input      capacitor-bank code
+bank4 to bank0          input      bank code, the preset of the first search with fll_en
 lo_p, lo_n              output     buffered LO into 50 fF each
 tail4 to tail0          output     calibrated tail code (read-back)
 cal_done                output     calibration done
+fll_en                  input      frequency calibration against clk_ref (section 14)
+track                   input      fine code kept on target after the calibration
+target11 to target0     input      LO cycles in 32 reference periods (2400 for 1500 MHz)
+locked                  output     frequency within two counts of the target
+bank_out4 to bank_out0  output     bank code in use (read-back)
+fine_out5 to fine_out0  output     fine code in use (read-back)
 ======================  =========  ====================================================
+
+fll_en, track, target and the bank pins are static: they are set before
+rst_n rises and held while the IP runs.
 
 3. Operation
 ------------
@@ -560,3 +569,59 @@ power-down state) ends at code 8, the code of the run with the bias
 settled (row cold_bias_code). The limits of the power-down rows are the
 project's own: at a 1 % duty cycle the active power of about 306 uW
 averages 3.1 uW, and 0.5 uA at 1.2 V adds 0.6 uW to it.
+
+14. Frequency calibration
+-------------------------
+
+With fll_en high the IP sets its own bank code by counting the LO against
+clk_ref, and then trims the frequency with a 6-bit fine bank. A prescaler
+(osc_prescaler) on the tank lines takes the tank to logic levels through
+a limiter that is powered only while count_en is high. The window from
+the logic is retimed by two flops clocked from the limiter, so that only
+whole LO cycles reach three TSPC divide-by-two stages, and the logic
+counts the divider's top bit. The logic reads the counter and the
+divider's three state bits at the reference edge before each window and
+one period after it, while both stand still, and takes the difference,
+so the count is exact to one LO cycle and no reset crosses into the LO's
+domain. The prescaler sits on the tank rather than on the LO lines,
+because the LO lines carry the mixer's load and keep 6 % of amplitude
+margin at 85 C with slow passives. The fine bank (osc_fine_bank) has 63
+identical varactor units a side, 2^k of them for bit k, each an NMOS of
+0.15 x 0.33 um with its gate on a tank node and its source and drain on
+a node that a kit inverter from vdd holds at vdd (depleted) or vss
+(inverted), so that a higher code adds capacitance.
+
+The two blocks are schematics on the macro's tank pins in osc_top until
+they are drawn into the macro.
+
+The search runs after each reset with fll_en high, in the steps below.
+A window of W reference periods counts W x f / 20 MHz LO cycles, so one
+count is 2.5 MHz at W = 8 and 0.625 MHz at W = 32.
+
+==================================  ======  ==================  ==============
+Step                                Window  Reference cycles    Code
+==================================  ======  ==================  ==============
+Bias wait                                   4
+Amplitude search at the preset              at most 19          tail
+Limiter power-up                            3
+Bank search, bits 4 to 0 and a      8       6 x 9 = 54          bank
+neighbour
+Amplitude search again                      at most 20          tail
+Limiter power-up                            3
+Fine search, bits 5 to 0 and a      32      7 x 33 = 231        fine
+neighbour
+Finish                                      1
+==================================  ======  ==================  ==============
+
+The whole calibration takes at most about 330 reference cycles (16.5 us).
+Each search is a successive approximation from its top bit, which keeps
+a trial bit when the window's count lies above the target; a last window
+at the neighbour that the trials did not count then picks the nearer of
+the two codes. The bank search's count is scaled by four to the target's
+32 periods. locked rises when the fine search ends within two counts
+(1.25 MHz) of the target; a target outside the bank's reach ends with
+both codes at their limit and locked low. With track high the logic
+keeps counting 32-period windows after the calibration and moves the fine
+code by one when a count lies more than one off the target. The tail,
+bank and fine codes are kept through standby and power-down, and en low
+during a search abandons it as in the amplitude search.

@@ -451,16 +451,19 @@ views and fresh mismatch draws of ``whole`` at two crossings.
        sample of ``whole`` at ff_cold_bcs gave 231.6 mV, over the
        crossings' aim of 225 mV.
      - eats the amplitude margin
-     - Not repaired yet: a finer bottom for the search comes with the
-       frequency-locked calibration, where the amplitude search runs twice.
+     - Not repaired yet: the finer bottom for the search (a lower base
+       with a half step, or a sixth bit) was not attempted while the
+       frequency calibration was built, and the six mismatch samples of
+       ``whole`` at ff_cold_bcs and ss_hot_wcs were not run.
      - open, listed as crossings:spec:code0_below_trip in signoff/pending.
 
 7. Review of the plan for the frequency-locked calibration
 -----------------------------------------------------------
 
 A review of the plan for the frequency-locked calibration and the fine
-varactor bank found the cases below. None of it is built yet, and the whole
-stage stands as fll in signoff/pending.
+varactor bank found the cases below. The logic, the prescaler and the fine
+bank are built as schematics on the macro's tank pins (datasheet, section
+14); what is not met stands in signoff/pending under the keys named.
 
 .. list-table::
    :header-rows: 1
@@ -476,28 +479,45 @@ stage stands as fll in signoff/pending.
        with wcs passives.
      - Amplitude search at the preset bank code, bank search at that tail
        code, amplitude search again, then the fine search.
-     - open (fll)
+     - logic/osc_sar.sv runs that order; the logic bench ``logic`` runs
+       it on the model of frequency against bank, fine and tail code at
+       three corners and the inductance 4 % either side (rows
+       bank_residual and fll_error); the model bench ``model`` measures
+       the tail code's pull at three corners. The transistor run from
+       reset (``make calibrate``) is not recorded (fll_transistor_runs).
    * - P12
      - A rippling divider and a counter sampled at one reference edge read
        eight LO cycles short in one window of three to five.
      - A window gate retimed into the LO's domain; divider and counter
        read while they stand still; the count bench steps the reference
        edge across one divider period.
-     - open (fll)
+     - osc_prescaler and logic/osc_count.sv; bench ``prescaler`` (window
+       counts against the gated cycles and the LO, runts, stand-still);
+       the count bench ``count`` on transistors, two windows with the
+       reference edge half a divider period apart (row count_error); the
+       logic bench checks every window's count against the cycles its
+       stand-in passed; planted fault count_top_bit_not_inverted. The
+       prescaler does not count at ss_cold (prescaler_ss_cold).
    * - P13
      - A run at 20 ps counts the integrator's frequency, 0.30 % low.
      - Every counting run at 5 ps, checked once by halving.
-     - open (fll)
+     - ``count``, the model's frequency runs and ``make calibrate`` run at
+       5 ps; the prescaler bench was run once at 2.5 ps at tt (datasheet,
+       section 14).
    * - P14
      - The whole sequence on transistors is some 3 million steps at 5 ps.
      - CI holds a short count deck, tank runs for the model and the logic
        bench on that model; the runs from reset are recorded make targets.
-     - open (fll)
+     - benches ``count``, ``model`` and ``logic`` in CI; ``make
+       calibrate`` outside it, not yet recorded (fll_transistor_runs).
    * - P15
      - A 5-bit fine bank spans less than the bank search's residual and
        one tail code's pull either side.
      - A 6-bit fine bank, each row the sum of its terms.
-     - open (fll)
+     - osc_fine_bank; bench ``fine_bank`` (rows fine_lsb, fine_monotonic,
+       fine_range); the model's fine runs on the tank; the rows'
+       derivations in signoff/oscillator.toml. The largest step under
+       mismatch is listed (fine_lsb_mismatch).
 
 8. Departures from the plan
 ---------------------------
@@ -559,6 +579,15 @@ function.
        below the working level, rather than by a one-shot pulse, so that
        no timing element is needed and the charge stops by the bias
        itself.
+   * - osc_prescaler, osc_fine_bank
+     - Both are schematics in osc_top on the macro's tank pins, not drawn
+       into osc_analog yet, so the macro's drawn layout keeps its LVS
+       match; every tank bench adds them through benches/tank_trim.inc at
+       fine code 32 with the prescaler off.
+   * - osc_sar
+     - The bank and fine searches end with one window at the neighbour
+       that the trials did not count and keep the nearer code, so the
+       bank search takes six windows, not five.
    * - trip bench
      - The trip bench still simulates the DAC, detector and comparator
        blocks on an ideal tank, because the macro would add about 20

@@ -628,3 +628,62 @@ brought the run of revision 75ce59f to 2609 s with the same figures. The trip be
 about 20 core-minutes out. Lumping the smallest coupling capacitors to
 ground was not tried, because the netlist would then read another circuit
 than the one signoff matched. ci_time stays listed.
+
+49. Prescaler's limiter too slow at ss_cold
+------------------------------------------
+
+At ss_cold (1.08 V, -20 C) no version of the prescaler's limiter counted
+right at 1.5 GHz from 50 mV a side; bench ``prescaler``, 32 windows of
+50 and 150 mV a side at 1.4 and 1.6 GHz at each corner. Three attempts
+are recorded.
+
+* An NMOS pair with diode loads, a PMOS-copy and NMOS-mirror second
+  stage and an inverter held at its threshold by a 110 kOhm resistor. It
+  counted every window at tt and ff_hot, but at ss_cold the inverter's
+  output swung only 0.27 to 0.60 V and the divider saw no edge; it drew
+  134 uA at tt and 205 uA at ff_hot from a resistor reference.
+* The same pair with a constant-gm reference and cross-coupled loads
+  beside the diodes (gain about 2 to 3). The pair gave about 160 mV at
+  ss_cold, but the second stage drifted several uA out of balance and
+  held the inverter's input 0.15 to 0.3 V off its threshold; 32 of 32
+  windows wrong at ss_cold, 101 and 134 uA at tt and ff_hot.
+* The pair's output through a capacitor into self-biased stages, so that
+  no offset builds up. Inverters at their own threshold had a gain of
+  0.27 at 1.5 GHz at ss_cold, where they sit near the threshold of both
+  devices. NMOS stages loaded by a PMOS current of eight times the
+  reference, followed by a self-biased inverter reached through a
+  capacitor, counted every window at tt and ff_hot (126.5 and 172.6 uA,
+  pull 0.022 and 0.009 %), and are the present circuit; at ss_cold the
+  inverter still had too little swing at 50 mV (33 windows wrong). A
+  third NMOS stage in place of the inverter drifted in its DC level with
+  the swing and failed at tt and ff_hot instead.
+
+The prescaler therefore counts at tt and ff_hot and not at ss_cold
+(prescaler_ss_cold in signoff/pending). The limiter needs more gain per
+unit of capacitance at 1.08 V and -20 C than these stages give, for
+example a differential current-mode chain with resistor loads from a
+reference that tracks the threshold.
+
+50. First fine window counted eight periods
+-------------------------------------------
+
+In the first logic the fine search's first window opened at the edge that
+set the pass to fine, so the counter sampled the old window length and
+counted eight periods, read as 32. The trial at fine code 32 then always
+read slow, and the fine search ended on the wrong half (logic bench at
+ss_cold, 1504.1 MHz, 0.275 % off). The pass is now set when the
+amplitude search hands over, three edges before the first window.
+
+51. Fine bank's step under mismatch
+-----------------------------------
+
+The fine bank's unit is one varactor of 0.15 x 0.33 um a side. At the
+nominal corners its largest step is 0.303, 0.282 and 0.320 MHz (tt,
+ss_cold, ff_hot, with 100 mV a side), but five mismatch samples at tt gave
+a largest step of 0.321 to 0.454 MHz, at the carry from 31 to 32, because
+the kit's width term weighs heavily on a 0.15 um device. The fine search
+keeps the nearer of two neighbouring codes, so a step of 0.45 MHz adds
+0.005 % to the error after the search, well inside its 0.2 %; the 0.35 MHz
+row is judged at the nominal corners and the mismatch figure stays listed
+(fine_lsb_mismatch). Thermometer coding of the top bits would remove the
+carry.

@@ -158,3 +158,73 @@ def settled_window(folder, header, netlist, bank, code, amp):
                                WINDOW_FROM, amp)
         readings[step] = freq
     return readings[FINE_STEP], readings[FINE_STEP / 2]
+
+
+# ----------------------------------------------------------------------------
+# Frequency calibration part
+# ----------------------------------------------------------------------------
+# Two codes either side of the calibrated bank, fine and tail codes, each a
+# kicked tank run at the fine step, and one run with the prescaler on.
+FLL_OFFSETS = [-2, -1, 1, 2]
+FINE_MIDDLE = 32
+FINE_CODES = 64
+
+
+def fll_runs(folder, header, netlist, fit, code, amp_by_code):
+    """Tank frequency against bank, fine and tail code around the calibrated codes."""
+    bank = fit["bank"]
+    settings = [(bank, FINE_MIDDLE, code, 0)]
+    settings += [(bank + step, FINE_MIDDLE, code, 0) for step in FLL_OFFSETS
+                 if 0 <= bank + step < 2 ** model.BITS]
+    settings += [(bank, FINE_MIDDLE + step, code, 0) for step in FLL_OFFSETS]
+    settings += [(bank, FINE_MIDDLE, code + step, 0) for step in FLL_OFFSETS
+                 if 0 <= code + step < model.CODES]
+    settings += [(bank, FINE_MIDDLE, code, 1)]
+    kicks = [KICK * max(amp_by_code[tail], 0.05) / KICK_AMP for _, _, tail, _ in settings]
+    deck = os.path.join("benches", "model_fll.sp")
+    params = {"runs": " ".join(str(index) for index in range(len(settings))),
+              "banks": " ".join(str(s[0]) for s in settings),
+              "fines": " ".join(str(s[1]) for s in settings),
+              "tails": " ".join(str(s[2]) for s in settings),
+              "counts": " ".join(str(s[3]) for s in settings),
+              "kicks": " ".join(f"{kick * 1e3:.4f}m" for kick in kicks),
+              "step": f"{FINE_STEP * 1e12:g}p", "span": f"{WINDOW_SPAN * 1e9:g}n"}
+    figures = spice.run(deck, "fll", params, folder, header, netlist)
+    if spice.need(figures, ["fll_runs"], deck)[0] != len(settings):
+        raise spice.SpiceError(f"{deck}: ran {figures['fll_runs']} of {len(settings)} settings")
+    runs = []
+    for index, setting in enumerate(settings):
+        raw = os.path.join(folder, f"fll_run{index}")
+        data = measure.read_wrdata(raw)
+        freq = measure.frequency(data["time"], data["tank"], WINDOW_FROM, WINDOW_SPAN)
+        runs.append((setting, freq))
+        os.replace(raw, os.path.join(folder, f"fll_run{index}.txt"))
+    return runs
+
+
+def fll_terms(runs, fit, code):
+    """Fine step capacitance, tail pull, prescaler pull and the bank model's error."""
+    (bank, _, _, _), centre = runs[0]
+    inductance = fit["inductance"]
+
+    def capacitance(freq):
+        return 1.0 / ((2 * np.pi * freq) ** 2 * inductance)
+
+    fine = [(s[1] - FINE_MIDDLE, capacitance(f)) for s, f in runs
+            if s[0] == bank and s[2] == code and s[3] == 0]
+    tail = [(s[2] - code, f / centre - 1.0) for s, f in runs
+            if s[0] == bank and s[1] == FINE_MIDDLE and s[3] == 0]
+    c_fine_step = float(np.polyfit(*zip(*fine), 1)[0])
+    tail_pull = float(np.polyfit(*zip(*tail), 1)[0])
+    counting = [f for s, f in runs if s[3] == 1]
+    prescaler_pull = 1.0 - counting[0] / centre
+
+    # The model's bank steps against the runs, each taken relative to the
+    # calibrated code's run, so that the fit's offset cancels.
+    model_freq = fit["freq_by_code"]
+    bank_errors = [abs(f / centre - model_freq[s[0]] / model_freq[bank]) * centre for s, f in runs
+                   if s[0] != bank and s[3] == 0]
+    fine_lsb = c_fine_step / (2 * capacitance(centre)) * centre
+    return {"fll_centre": centre, "c_fine_step": c_fine_step, "fine_lsb": fine_lsb,
+            "tail_pull": tail_pull, "prescaler_pull": prescaler_pull,
+            "bank_model_error": max(bank_errors), "fll_runs": [[*s, f] for s, f in runs]}

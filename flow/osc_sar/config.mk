@@ -7,7 +7,7 @@ export DESIGN_NAME        = osc_sar
 export DESIGN_NICKNAME    = osc_sar
 export PLATFORM           = ihp-sg13g2
 
-export VERILOG_FILES      = logic/osc_sar.sv
+export VERILOG_FILES      = logic/osc_count.sv logic/osc_sar.sv
 export SDC_FILE           = flow/osc_sar/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 

@@ -13,6 +13,14 @@ set_driving_cell -lib_cell sg13g2_lgcp_1 -pin GCLK [get_ports clk]
 set_clock_uncertainty -setup 0.2  [get_clocks clk_ref]
 set_clock_uncertainty -hold  0.05 [get_clocks clk_ref]
 
+# div is the prescaler's output, the LO divided by eight. 5 ns holds the
+# LO up to 1.6 GHz, above the bank's range at every corner.
+create_clock -name div -period 5.0 [get_ports div]
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports div]
+
+set_clock_uncertainty -setup 0.2  [get_clocks div]
+set_clock_uncertainty -hold  0.05 [get_clocks div]
+
 # On-chip variation, 5 % on cells and nets
 set_timing_derate -early 0.95
 set_timing_derate -late  1.05
@@ -22,7 +30,7 @@ set_timing_derate -late  1.05
 # ----------------------------------------------------------------------------
 # Inputs come through the boundary's sg13g2_buf_1. Outputs see at most 7 fF
 # (an output buffer, a read-back buffer and the wire), set as 10 fF.
-set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {rst_n en pd comp}]
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {rst_n en pd comp div_state*}]
 set_load 0.010 [all_outputs]
 
 # ----------------------------------------------------------------------------
@@ -46,6 +54,29 @@ set_input_delay -clock clk_ref -min 0.3  [get_ports comp]
 set_input_delay -clock clk_ref 0.0 [get_ports {rst_n en pd}]
 set_max_delay 5.0 -ignore_clock_latency -from [get_ports {rst_n en pd}]
 set_false_path -hold -from [get_ports {rst_n en pd}]
+
+# ----------------------------------------------------------------------------
+# Count read-back
+# ----------------------------------------------------------------------------
+# The div counter and div_state are read at the clk_ref edge one period
+# after the window falls, while the prescaler's gate has stood closed for
+# over 45 ns, so both stand still when they are read. Their paths into the
+# clk_ref flops are bounded at 40 ns, in place of a clocked check, and have
+# no hold check.
+set_input_delay -clock clk_ref 0.0 [get_ports div_state*]
+set_max_delay 40.0 -ignore_clock_latency -from [get_ports div_state*]
+set_false_path -hold -from [get_ports div_state*]
+set_max_delay 40.0 -ignore_clock_latency -from [get_clocks div] -to [get_clocks clk_ref]
+set_false_path -hold -from [get_clocks div] -to [get_clocks clk_ref]
+
+# ----------------------------------------------------------------------------
+# Static pins
+# ----------------------------------------------------------------------------
+# fll_en, track, target and bank_preset are set before the reset is
+# released and held while the IP runs, so no path from them is timed. They
+# get the zero input delay that check_setup asks for.
+set_input_delay -clock clk_ref 0.0 [get_ports {fll_en track target* bank_preset*}]
+set_false_path -from [get_ports {fll_en track target* bank_preset*}]
 
 # ----------------------------------------------------------------------------
 # Outputs

@@ -16,8 +16,9 @@ read_spef $::env(TIMING_SPEF)
 # Completeness
 # ----------------------------------------------------------------------------
 # A design that lost its clock, a constraint or its parasitics would time as
-# clean, so stop here instead.
-if {[llength [all_clocks]] != 1 || [llength [all_registers]] == 0} {
+# clean, so stop here instead. The design has two clocks, clk_ref and the
+# prescaler's div.
+if {[llength [all_clocks]] != 2 || [llength [all_registers]] == 0} {
     error "clock or registers missing after reading the SDC"
 }
 if {![check_setup -verbose]} {

@@ -126,10 +126,10 @@ calibrate: logic layout joined
 	done; wait
 	cat $(BUILD)/calibrate_*.txt
 
-# model amplitudes for the logic bench, from the model at the three corners
+# model data for the logic bench, from the model's frequency runs at the three corners
 logic-model: layout joined
 	for corner in tt ss_cold ff_hot; do \
-	  signoff sim $(CONFIG) model --corner $$corner --samples 0 \
+	  signoff sim $(CONFIG) model_fll --corner $$corner --samples 0 \
 	    --out $(BUILD)/signoff/m_$$corner || exit 1; \
 	done
 	$(PYTHON) benches/write_logic_model.py

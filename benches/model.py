@@ -14,6 +14,11 @@ from osc.model_runs import (OFFSET, TARGET_AMP, TARGET_FREQ, fll_runs, fll_terms
 # and 30 % of amplitude away, where the search's last trials fall.
 CHECK_OFFSETS = [-4, -2, 2, 4]
 
+# With the argument fll the bench adds the tank runs against bank, fine and
+# tail code (bench model_fll), about 9 min a corner, which the planted bank
+# fault's runs of model_frequency do without.
+FLL = sys.argv[1:] == ["fll"]
+
 
 # ----------------------------------------------------------------------------
 # Amplitude check and phase noise at the picked bank code
@@ -43,7 +48,9 @@ def main():
     error, worst = model.worst_error_pct(predicted, measured)
 
     # frequency against the three codes, for the calibration's model
-    fll = fll_terms(fll_runs(folder, header, netlist, fit, code, amp_by_code), fit, code)
+    fll = {}
+    if FLL:
+        fll = fll_terms(fll_runs(folder, header, netlist, fit, code, amp_by_code), fit, code)
 
     # Leeson estimate at the calibrated code
     factor = model.noise_factor(noise, r_diff, temp)
@@ -67,12 +74,13 @@ def main():
     print(f"q_loaded = {q:.3f}")
     print(f"noise_factor = {factor:.3f}")
     print(f"pn_dbc = {pn:.2f}")
-    print(f"fll_centre_mhz = {fll['fll_centre'] / 1e6:.3f}")
-    print(f"fine_lsb_mhz = {fll['fine_lsb'] / 1e6:.4f}")
-    print(f"c_fine_step_ff = {fll['c_fine_step'] * 1e15:.4f}")
-    print(f"tail_pull_mhz = {fll['tail_pull'] * fll['fll_centre'] / 1e6:.4f}")
-    print(f"prescaler_pull_pct = {abs(fll['prescaler_pull']) * 100:.4f}")
-    print(f"bank_model_error_mhz = {fll['bank_model_error'] / 1e6:.4f}")
+    if FLL:
+        print(f"fll_centre_mhz = {fll['fll_centre'] / 1e6:.3f}")
+        print(f"fine_lsb_mhz = {fll['fine_lsb'] / 1e6:.4f}")
+        print(f"c_fine_step_ff = {fll['c_fine_step'] * 1e15:.4f}")
+        print(f"tail_pull_mhz = {fll['tail_pull'] * fll['fll_centre'] / 1e6:.4f}")
+        print(f"prescaler_pull_pct = {abs(fll['prescaler_pull']) * 100:.4f}")
+        print(f"bank_model_error_mhz = {fll['bank_model_error'] / 1e6:.4f}")
 
     record = dict(fit, temp=temp, r_diff=r_diff, amp_by_code=amp_by_code, tail_code=code,
                   check_codes=checks, check_freq=[f for f, _ in runs], check_amp=measured,

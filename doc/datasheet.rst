@@ -625,3 +625,81 @@ keeps counting 32-period windows after the calibration and moves the fine
 code by one when a count lies more than one off the target. The tail,
 bank and fine codes are kept through standby and power-down, and en low
 during a search abandons it as in the amplitude search.
+
+The prescaler and the fine bank were measured in their own benches, and
+the count and the pull on the running tank in bench ``count``, each with
+``signoff sim`` at revision 63e8b08 (the fine bank with its units as
+separate instances, which gave the same nominal figures at tt as the
+present one instance a bit). The prescaler bench counts 32 windows of 3 ns
+at 50 and 150 mV a side and 1.4 and 1.6 GHz; the count bench runs the tank
+at bank code 16 and the corner's calibrated tail code, the prescaler, the
+counting kit cells and the window counter in co-simulation, at 5 ps, with
+a reference of 80 MHz whose edges step by half a divider period between
+its two 8-period windows. The model's frequency runs are bench
+``model_fll``, at the calibrated codes.
+
+=========================================  ===============  ========  ========  ========
+Figure                                     Limit            tt        ss_cold   ff_hot
+=========================================  ===============  ========  ========  ========
+Prescaler windows counted wrong            0 (own bench)    0         33        0
+Count against zero crossings (cycles)      at most 1        1         3944      0
+Prescaler pull, count bench (%)            at most 0.05     0.0096    0.0218    0.0025
+Prescaler pull, model runs (%)                              0.0335    0.0211    0.0396
+Prescaler added capacitance (fF a side)    at most 10       7.2       6.7       7.8
+Prescaler current counting (uA)                             126.5     55.4      172.6
+Prescaler current off (nA)                                  7.1       0.4       219.8
+Fine step, bench (MHz, 100 mV a side)      at most 0.35     0.303     0.281     0.320
+Fine step, smallest (MHz)                  at least 0.1     0.302     0.280     0.320
+Fine range (MHz)                           at least 16.6    19.06     17.70     20.13
+Fine step on the loaded tank (MHz)         at most 0.35     0.327     0.313     0.346
+Tail code's pull (MHz a code)                               +0.90     +0.84     +0.93
+Bank model against the tank runs (MHz)                      0.26      1.04      0.49
+=========================================  ===============  ========  ========  ========
+
+At ss_cold the prescaler's limiter does not switch at 1.5 GHz from the
+tank (design failure 49), so the frequency calibration counts at tt and
+ff_hot only; the count row is listed as unmet at ss_cold. The fine step
+under mismatch reached 0.454 MHz in five samples at tt (design failure
+51). The prescaler's own bench ran once at 2.5 ps at tt in an earlier
+revision of the limiter with the same figures. The count bench's deck at
+tt run again at 2.5 ps stopped at 246.7 ns, where the second window
+closes, on a time step too small, so its step halving is not done
+(count_halving in signoff/pending); every run at 5 ps completed.
+
+The logic bench runs the whole sequence on a model of the tank: the
+model's inductance, fixed capacitance and bank bits at each corner, the
+fine step and the tail code's pull from the runs above, and the
+prescaler's pull while counting, with the LO and the prescaler's
+retiming and divider as stand-ins and the target 2400. The table gives
+the codes found and the frequency with the prescaler off, against
+1500 MHz, from ``make logic-bench`` with benches/logic_model.svh of the
+model runs above. The model runs power the limiter 0.2 ns into each
+run, so their pull includes the limiter's settling and reads higher than
+the count bench's; the logic bench takes the larger.
+
+============  =========  ====  ====  ====  ==========  =========  ========
+Corner        L scale    bank  fine  tail  f (MHz)     error (%)  residual
+============  =========  ====  ====  ====  ==========  =========  ========
+tt            1.00       12    28    8     1500.719    0.048      0.22
+tt            1.04       6     33    8     1500.595    0.040      0.08
+tt            0.96       18    30    8     1500.614    0.041      0.10
+ss_cold       1.00       7     26    6     1500.764    0.051      0.26
+ss_cold       1.04       2     28    6     1500.677    0.045      0.16
+ss_cold       0.96       12    36    6     1500.682    0.045      0.29
+ff_hot        1.00       18    32    13    1500.866    0.058      0.06
+ff_hot        1.04       12    27    13    1500.687    0.046      0.37
+ff_hot        0.96       25    32    13    1500.823    0.055      0.05
+============  =========  ====  ====  ====  ==========  =========  ========
+
+The residual is the bank search's frequency error over half the step to
+the neighbour on the target's side plus one count of 2.5 MHz (row
+bank_residual, at most 1); the error is row fll_error (at most 0.2 %).
+Every calibration took 328 reference cycles. The bench also checks each
+window's count against the LO cycles its stand-in passed, a search
+abandoned by en, the codes kept through power-down and en low, the bank
+pins with fll_en low, tracking of a 0.1 % drift, and targets of 2800 and
+2000, which end at codes 0 and 0 and at 31 and 63 with locked low.
+
+The transistor run from reset through the amplitude and bank searches
+(``make calibrate``, about three hours a corner at 5 ps) is not recorded
+yet, nor is the fine search on transistors.

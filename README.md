@@ -17,7 +17,10 @@ extracted netlist, the DAC's and buffer's DC devices with their fingers
 joined. A power-down pin pd cuts iref for a low duty cycle, and the
 logic waits for the bias before its first trial. The search logic is
 placed by the chip beside the macro; in simulation its kit-cell boundary
-is a schematic.
+is a schematic. With fll_en high the IP also sets its own bank code by
+counting the LO against clk_ref through a prescaler on the tank, and
+trims the frequency with a 6-bit varactor fine bank; both are schematics
+on the macro's tank pins until they are drawn into it.
 
 ```
             vdd (0.8 V)                                   vddh (1.2 V)
@@ -145,6 +148,29 @@ run folder's times; every slowest run took at most half its time-out.
 | flow | 1 | 82 | 1.4 |
 | buffer, dac, bank, core, logic, kit_rules | 14 | 4 | 0.5 |
 
+### Frequency calibration
+
+The rows of the frequency calibration are the project's own, each with
+its derivation beside it in signoff/oscillator.toml. The table gives the
+`signoff sim` runs of revision 63e8b08 and its working tree (prescaler,
+fine bank, count, model_fll) and `make logic-bench` on the model made from
+the model_fll runs (datasheet, section 14).
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| count_error (cycles, count bench) | at most 1 | 1 | 3944 | 0 | missed at ss_cold, pending |
+| prescaler_pull (%, count bench) | at most 0.05 | 0.0096 | 0.0218 | 0.0025 | met |
+| fine_lsb (MHz, fine bank at 100 mV a side) | at most 0.35 | 0.303 | 0.281 | 0.320 | met |
+| fine_monotonic (MHz, smallest step) | at least 0.1 | 0.302 | 0.280 | 0.320 | met |
+| fine_range (MHz) | at least 16.6 | 19.06 | 17.70 | 20.13 | met |
+| fine_lsb_tank (MHz, loaded tank) | at most 0.35 | 0.327 | 0.313 | 0.346 | met |
+| bank_residual (logic bench, 9 cases) | at most 1 | 0.05 to 0.37 over the corners and the inductance 4 % either side | | | met |
+| fll_error (%, logic bench, 9 cases) | at most 0.2 | 0.040 to 0.058 over the corners and the inductance 4 % either side | | | met |
+
+The prescaler does not count at ss_cold (design failure 49), the
+transistor run from reset is not recorded, and the two blocks are not
+drawn yet; each stands in signoff/pending.
+
 Open items are listed in signoff/pending, which CI prints.
 
 ## Commands
@@ -170,6 +196,11 @@ benches/logic_model.svh by benches/write_logic_model.py):
     make sweep
     make drift
     make logic-model
+
+The transistor run from reset through the amplitude and bank searches at
+5 ps, at three corners (hours of CPU a corner; not recorded yet):
+
+    make calibrate
 
 The extracted netlists of the DAC and buffer with their DC fingers
 joined, and a bench run with every block finger by finger:
@@ -203,9 +234,9 @@ pending list.
 
 | Folder | Contents |
 |---|---|
-| ip/ | one subcircuit a file: the six leaf blocks, the analog macro osc_analog, the inductor model, the logic boundary and the top level; write_dac.py and write_bank.py type out the DAC and bank unit arrays; join_fingers.py joins the fingers of DC devices in an extracted netlist |
+| ip/ | one subcircuit a file: the six leaf blocks, the prescaler and the fine bank, the analog macro osc_analog, the inductor model, the logic boundary and the top level; write_dac.py and write_bank.py type out the DAC and bank unit arrays; join_fingers.py joins the fingers of DC devices in an extracted netlist |
 | layout/ | one klayout.db script for each of the six drawn blocks and one for the analog macro and its LEF abstract, and the project's own kit-rule script (LU.b and wide-line spacing) |
-| logic/ | the search in synthesisable SystemVerilog and its co-simulation wrapper |
+| logic/ | the amplitude, bank and fine searches in synthesisable SystemVerilog (osc_sar.sv), the window counter (osc_count.sv) and the co-simulation wrapper |
 | benches/ | ngspice decks, one per block, the trip, range, step and tuning benches, the macro's tank capacitance, the power-down current (sleep) and the wake-up from power-down (wake), the bench bias block for the iref pin (bias_block.inc), the whole circuit with its command (whole.py), the model's decks and its command benches (model.py, sweep.py, drift.py), the logic bench and its generated model table, and lc_step.sp, the time-step error on an ideal LC (run by hand) |
 | osc/ | measurement code (zero crossings, envelopes, start-up, settle cycles, power), the model's equations (model.py), its block runs (model_runs.py) and the deck runner (spice.py) |
 | flow/ | the stock OpenROAD flow of the search logic: its settings, constraints and driver script |

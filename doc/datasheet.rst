@@ -14,7 +14,9 @@ power-down devices and the kit cells at the logic's edge form one drawn
 analog macro, osc_analog (section 12), simulated from its extracted layout.
 The search logic and its boundary of kit cells are placed by the chip
 beside the macro; in simulation they are a schematic of kit cells around
-the co-simulated logic, with estimated wire loads. Each table names the run
+the co-simulated logic, with estimated wire loads. With fll_en high the
+logic also sets the bank code by counting the LO against clk_ref and trims
+the frequency with a 6-bit fine bank (section 14). Each table names the run
 that made it.
 
 2. Pins

@@ -35,7 +35,11 @@ on the macro's tank pins until they are drawn into it.
                     ^                                        ^
                     pd: iref off, nbias held at vss          pd, rst_n, en
 
-   osc_analog (drawn macro): every block above but the inductors and osc_sar
+   osc_prescaler (count_en, window -> div, state) and osc_fine_bank (fine[5:0])
+   also sit on tank_p and tank_n, and osc_sar counts div against clk_ref
+
+   osc_analog (drawn macro): every block above but the inductors, osc_sar,
+   the prescaler and the fine bank
 ```
 
 ## Results

@@ -153,7 +153,7 @@ def main(folder, run_name):
         lines += [f"- {line}" for line in failures]
     else:
         lines.append("No run reported a failure.")
-    lines.append("")
+    lines += ["", ".. include:: crossings_fll.rst", ""]
     with open(os.path.join(ROOT, "doc", "crossings.rst"), "w") as handle:
         handle.write("\n".join(lines))
 

@@ -93,3 +93,5 @@ bench's run fail, so the failed run follows the row it missed.
 - range tt_cold_bcs: run failed
 - ff_cold_bcs: row code0_below_trip, missed on the schematic: 1 (at most 0) at ff_cold_bcs
 - range ff_cold_bcs: run failed
+
+.. include:: crossings_fll.rst

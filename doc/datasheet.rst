@@ -615,7 +615,8 @@ neighbour
 Finish                                      1
 ==================================  ======  ==================  ==============
 
-The whole calibration takes at most about 330 reference cycles (16.5 us).
+The whole calibration takes at most 335 reference cycles (16.75 us), and
+328 in every case of the logic bench.
 Each search is a successive approximation from its top bit, which keeps
 a trial bit when the window's count lies above the target; a last window
 at the neighbour that the trials did not count then picks the nearer of
@@ -630,7 +631,7 @@ during a search abandons it as in the amplitude search.
 
 The prescaler and the fine bank were measured in their own benches, and
 the count and the pull on the running tank in bench ``count``, each with
-``signoff sim`` at revision 63e8b08 (the fine bank with its units as
+``signoff sim`` at revision 63e8b08 and its working tree (the fine bank with its units as
 separate instances, which gave the same nominal figures at tt as the
 present one instance a bit). The prescaler bench counts 32 windows of 3 ns
 at 50 and 150 mV a side and 1.4 and 1.6 GHz; the count bench runs the tank

@@ -687,3 +687,20 @@ keeps the nearer of two neighbouring codes, so a step of 0.45 MHz adds
 row is judged at the nominal corners and the mismatch figure stays listed
 (fine_lsb_mismatch). Thermometer coding of the top bits would remove the
 carry.
+
+52. Logic lost in whole under a path with capitals
+--------------------------------------------------
+
+The clean-clone ``.ci/run`` of revision ed04d71, cloned under /tmp/ciX,
+ran every ``whole`` run without its logic: ngspice lowercased the path of
+the logic image in the d_cosim model card, which runs on to a
+continuation line, answered "Unable to open input file", warned of
+mismatched input and output counts (28/0 and 22/0), and ran on with the
+tail code at 0, so the amplitude at tt read 62 mV and the search never
+ended; one sample's ngspice hung at its start. The plain decks were not
+hit, because signoff gives them a link of its own in the run folder. The
+deck runner of the command benches (osc/spice.py) now does the same, a
+lowercase link to the image in the run folder, and fails a run whose log
+holds either message (tests/cases/test_spice.py). The runs of ``whole``
+at the three corners with ``signoff sim`` from /work/main were not
+affected; CI was not run again after the fix.

@@ -7,6 +7,7 @@ import subprocess
 
 OSDI_MODELS = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+COSIM = re.compile(r'sim_args=\["([^"]+)"\]')
 
 
 class SpiceError(RuntimeError):
@@ -89,11 +90,33 @@ def inline(path, root, depth=0):
     return "\n".join(out)
 
 
+def link_cosim(text, folder):
+    """Text with each d_cosim image replaced by a link in folder.
+
+    ngspice lowercases the sim_args path of a model card that runs on to a
+    continuation line, so a project under a path with capitals lost its
+    logic. The link's name is lowercase and relative to the run folder.
+    """
+    def replace(match):
+        target = os.path.abspath(match.group(1))
+        if not os.path.isfile(target):
+            raise SpiceError(f"missing co-simulation image {target}")
+        link = os.path.join(folder, f"cosim_{len(links)}.vvp")
+        if os.path.lexists(link):
+            os.remove(link)
+        os.symlink(target, link)
+        links.append(link)
+        return f'sim_args=["./{os.path.basename(link)}"]'
+
+    links = []
+    return COSIM.sub(replace, text)
+
+
 def run(deck, name, params, folder, header, netlist, root=None):
     """Runs one deck in folder and returns the figures it echoes as name = value."""
     root = root or os.getcwd()
-    text = assemble(deck, root, header, netlist, params)
     folder = os.path.abspath(folder)
+    text = link_cosim(assemble(deck, root, header, netlist, params), folder)
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
         handle.write(text)
@@ -106,7 +129,8 @@ def run(deck, name, params, folder, header, netlist, root=None):
         output = handle.read()
     if result.returncode != 0:
         raise SpiceError(f"{name}: ngspice exited with {result.returncode}, see {log}")
-    for marker in ("Error:", "error:", "Simulation interrupted", "doAnalyses:"):
+    for marker in ("Error:", "error:", "Simulation interrupted", "doAnalyses:",
+                   "Unable to open input file", "mismatched XSPICE/co-simulator"):
         if marker in output:
             raise SpiceError(f"{name}: '{marker}' in {log}")
     return parse_figures(output, log)

@@ -85,6 +85,21 @@ others from transistor runs of the macro.
 | logic_bench, logic_reset | 0 failures, 0 unknown | 0, 0 | | | met |
 | flow_violations, flow_slack_slow, flow_slack_fast | 0, at least 0 ns | 0, 0.374 ns, 0.125 ns | | | met |
 
+The table above is from revision 75ce59f, before the fine bank and the
+prescaler joined the tank. With them (fine code 32, prescaler off, as with
+fll_en low), `signoff sim` of `whole` from /work/main at revision ed04d71
+and its working tree gave, at tt, ss_cold and ff_hot: bank code 12, 7 and
+18; frequency 1501.3, 1500.8 and 1501.7 MHz (halving 0.209 MHz); amplitude
+207.3, 184.0 and 209.2 mV at tail codes 9, 5 and 14; LO 203.1, 175.2 and
+205.5 mV; start-up 17.7, 19.7 and 16.4 ns; power 315.9 uW at tt; the
+search from a cold bias at tt ended at code 9 as the settled one did.
+The `.ci/run` of that revision failed: cloned under a path with capitals,
+every `whole` run lost its logic (design failure 52, fixed in the deck
+runner at d61a131); CI was not run after the fix. In that run the other
+rows gave the figures of section 14 of the datasheet, the five planted
+faults were caught, and the main configuration took 4320 s (352.6
+core-minutes) beside the crossings' 3395 s.
+
 Power in parentheses is outside the row, which holds at tt only. The
 analog macro osc_analog (135.7 x 333.0 um) and each drawn block pass the
 kit's DRC and LVS in their own configurations and give SIGNOFF PASS, the

@@ -98,7 +98,9 @@ every `whole` run lost its logic (design failure 52, fixed in the deck
 runner at d61a131); CI was not run after the fix. In that run the other
 rows gave the figures of section 14 of the datasheet, the five planted
 faults were caught, and the main configuration took 4320 s (352.6
-core-minutes) beside the crossings' 3395 s.
+core-minutes) beside the crossings' 3395 s; the whole run exited with 2
+after 4565 s, the six block and macro configurations but the comparator
+giving SIGNOFF PASS and the comparator OPEN on its pending rows.
 
 Power in parentheses is outside the row, which holds at tt only. The
 analog macro osc_analog (135.7 x 333.0 um) and each drawn block pass the

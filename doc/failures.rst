@@ -703,4 +703,6 @@ deck runner of the command benches (osc/spice.py) now does the same, a
 lowercase link to the image in the run folder, and fails a run whose log
 holds either message (tests/cases/test_spice.py). The runs of ``whole``
 at the three corners with ``signoff sim`` from /work/main were not
-affected; CI was not run again after the fix.
+affected. After the fix, ``whole`` at tt from a clone of revision d61a131
+under /tmp/CaseW loaded its logic and gave the same figures as from
+/work/main (1501.329 MHz, 207.28 mV, tail code 9); CI was not run again.

@@ -157,6 +157,7 @@ module osc_sar (
     assign error_last = (last_count > target) ? last_count - target : target - last_count;
     assign freq_mask  = 6'b000001 << freq_bit;
     assign freq_top   = fine_pass ? 6'd63 : 6'd31;
+    assign freq_code  = fine_pass ? fine_code : {1'b0, bank_code};
     assign freq_kept  = fast ? freq_code : (freq_code & ~freq_mask);
 
     // Successive approximation from the top bit, then one window at the
@@ -218,7 +219,6 @@ module osc_sar (
             neighbour    <= 1'b0;
             neighbour_up <= 1'b0;
             freq_bit     <= 3'd0;
-            freq_code    <= 6'd0;
             last_count   <= 12'd0;
             bank_code    <= 5'd0;
             bank_own     <= 1'b0;
@@ -288,7 +288,6 @@ module osc_sar (
                         step      <= 2'd0;
                         neighbour <= 1'b0;
                         freq_bit  <= second_pass ? 3'd5 : 3'd4;
-                        freq_code <= second_pass ? 6'b100000 : 6'b010000;
                         if (second_pass)
                             fine_code <= 6'b100000;
                         else begin
@@ -301,7 +300,6 @@ module osc_sar (
 
                 SEARCH: begin
                     if (ready) begin
-                        freq_code <= next_code;
                         if (fine_pass)
                             fine_code <= next_code;
                         else

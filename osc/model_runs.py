@@ -167,7 +167,6 @@ def settled_window(folder, header, netlist, bank, code, amp):
 # kicked tank run at the fine step, and one run with the prescaler on.
 FLL_OFFSETS = [-2, -1, 1, 2]
 FINE_MIDDLE = 32
-FINE_CODES = 64
 
 
 def fll_runs(folder, header, netlist, fit, code, amp_by_code):

@@ -57,13 +57,18 @@ def figures(folder):
     power = measure.average_power(
         time, [(data["v(vdd)"], data["idd"]), (data["v(vddh)"], data["iddh"])], start, stop)
 
+    # current into the iref pin, the bias block's own, and the pin's voltage
+    iref = {name: measure.average(time, data[column], start, stop)
+            for name, column in (("iref", "iref_in"), ("iref_own", "iref_own"),
+                                 ("iref_v", "v(iref)"))}
+
     startup = measure.startup_time(time, tank, wake, settled, period)
     settle = measure.settle_cycles(time, data["v(clk_ref)"], release[0], code_bits, level)
     code = measure.code_value(time, code_bits, level, stop)
     done = measure.code_value(time, [data["v(cal_done)"]], level, stop)
 
     return {"freq": freq, "amp": amp, "settled": settled, "lo": lo, "power": power,
-            "startup": startup, "settle": settle, "code": code, "done": done}
+            "startup": startup, "settle": settle, "code": code, "done": done, **iref}
 
 
 def cold_code(folder):
@@ -104,6 +109,10 @@ def main():
     print(f"settle_cycles = {result['settle']}")
     print(f"tail_code = {result['code']}")
     print(f"cal_done = {result['done']}")
+    print(f"iref_ua = {result['iref'] * 1e6:.3f}")
+    print(f"iref_own_ua = {result['iref_own'] * 1e6:.3f}")
+    print(f"iref_delivered_pct = {100 * result['iref'] / result['iref_own']:.1f}")
+    print(f"iref_pin_v = {result['iref_v']:.3f}")
 
     # At the typical corner's nominal die the search runs once more from
     # nbias at 0 V, the IP leaving power-down at the reset release.

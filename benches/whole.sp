@@ -106,12 +106,15 @@ set wr_singlescale
 set wr_vecnames
 save v(xtop.tank_p) v(xtop.tank_n) v(lo_p) v(lo_n) v(clk_ref) v(rst_n) v(en)
 + v(tail4) v(tail3) v(tail2) v(tail1) v(tail0) v(cal_done) v(vdd) v(vddh) i(VDD) i(VDDH)
++ v(iref) i(VIREF) i(VBGS)
 tran 20p $&tstop
 let tank = v(xtop.tank_p) - v(xtop.tank_n)
 let lo = v(lo_p) - v(lo_n)
 let idd = -i(VDD)
 let iddh = -i(VDDH)
+let iref_in = i(VIREF)
+let iref_own = 0.1 * i(VBGS)
 wrdata whole.txt tank lo v(clk_ref) v(rst_n) v(en) v(tail4) v(tail3) v(tail2) v(tail1) v(tail0)
-+ v(cal_done) v(vdd) v(vddh) idd iddh
++ v(cal_done) v(vdd) v(vddh) idd iddh v(iref) iref_in iref_own
 .endc
 .end

@@ -166,3 +166,9 @@ def average_power(time, supplies, start, stop):
         total += np.trapezoid(v * i, t) / (t[-1] - t[0])
     return float(total)
 
+
+
+def average(time, value, start, stop):
+    """Time average of value over the window."""
+    t, v = window(time, value, start, stop)
+    return float(np.trapezoid(v, t) / (t[-1] - t[0]))

@@ -8,14 +8,14 @@ import klayout.db as db
 # ----------------------------------------------------------------------------
 # Power-down devices
 # ----------------------------------------------------------------------------
-# kind, width, length (um), from ip/osc_analog.spice
+# kind, width, length (um), fingers, from ip/osc_analog.spice
 POWER_DOWN = {
-    "XMpd_iref":  ("nmos", 2.0, 0.13),
-    "XMpd_nbias": ("nmos", 1.0, 0.13),
-    "XMkick":     ("nmos", 4.0, 0.5),
-    "XMsense":    ("nmos", 4.0, 2.0),
-    "XMkick_off": ("nmos", 0.5, 0.13),
-    "XMload":     ("pmos", 0.3, 10.0),
+    "XMpd_iref":  ("nmos", 8.0, 0.13, 2),
+    "XMpd_nbias": ("nmos", 1.0, 0.13, 1),
+    "XMkick":     ("nmos", 4.0, 0.5, 1),
+    "XMsense":    ("nmos", 4.0, 2.0, 1),
+    "XMkick_off": ("nmos", 0.5, 0.13, 1),
+    "XMload":     ("pmos", 0.3, 10.0, 1),
 }
 
 # device, left of its active from the row's start, left and right diffusion nets, gate net
@@ -413,12 +413,15 @@ def reach(tracks, net, x):
 
 
 for name, offset, left_net, right_net, gate_net in DEVICES:
-    kind, width, length = POWER_DOWN[name]
+    kind, total, length, fingers = POWER_DOWN[name]
+    width = total / fingers
     x0 = row_x + offset
-    pcell(kind, x0, row_y, w=f"{width:g}u", l=f"{length:g}u", ng=1)
+    pitch = length + 0.38
+    pcell(kind, x0, row_y, w=f"{total:g}u", l=f"{length:g}u", ng=fingers)
 
-    # diffusions
-    for column, net in ((x0 + 0.15, left_net), (x0 + length + 0.53, right_net)):
+    # diffusions, the outer ones on the left net
+    for step in range(fingers + 1):
+        column, net = x0 + 0.15 + step * pitch, (left_net, right_net)[step % 2]
         if net == "vss":
             box("metal1", column - 0.08, row_y + TIE_Y[1] - 0.1, column + 0.08, row_y)
             continue
@@ -428,10 +431,10 @@ for name, offset, left_net, right_net, gate_net in DEVICES:
         wire("metal2", column, row_y - 0.35, column, track, 0.2)
         stack(column, track, "metal2", "metal3")
 
-    # gate contact
+    # gate contact, one poly bar over the fingers
     gate = x0 + 0.34 + length / 2
     pad = row_y + width + 0.45
-    box("poly", gate - 0.18, row_y + width + 0.1, gate + 0.18, pad + 0.21)
+    box("poly", gate - 0.18, row_y + width + 0.1, gate + (fingers - 1) * pitch + 0.18, pad + 0.21)
     square("cont", gate, pad, 0.16)
     box("metal1", gate - 0.15, pad - 0.15, gate + 0.15, pad + 0.15)
     stack(gate, pad, "metal1", "metal2")

@@ -160,16 +160,16 @@ $(BUILD)/crossings/%.txt: logic layout joined
 # to the cores, so the simulators side by side never outnumber them. The
 # block and macro configurations follow the main one with its cores, the
 # detector and comparator first, while the crossings go on beside them. In
-# the run of revision d4ce94a the main configuration took 220 core-minutes
-# and the crossings 36, each near 37 min of wall time, and a lane of one
-# core that took the crossings and then the others in turn ended 12 min
-# after the main configuration. Each log ends with its configuration's CPU
+# the run of revision ed04d71 the main configuration took 353 core-minutes
+# in 72 min with 7 jobs and the crossings 57 in 57 min with one; the
+# crossings' whole run at ss_cold_bcs adds about 25 core-minutes, so they
+# take a quarter of the cores. Each log ends with its configuration's CPU
 # time, its simulators' included, and its wall time, for the core-minute
 # budget in the README. Every configuration runs at one priority, because
 # under nice the crossings' range runs were starved past signoff's
 # time-out (design failure 38).
 CORES        := $(shell nproc)
-MAIN_CORES   := $(shell echo $$(( $(CORES) * 7 / 8 > 0 ? $(CORES) * 7 / 8 : 1 )))
+MAIN_CORES   := $(shell echo $$(( $(CORES) * 3 / 4 > 0 ? $(CORES) * 3 / 4 : 1 )))
 LANE_CORES   := $(shell echo $$(( $(CORES) - $(MAIN_CORES) > 0 ? $(CORES) - $(MAIN_CORES) : 1 )))
 CONFIGS       = $(filter-out %.limits.toml %.inc.toml,$(wildcard signoff/*.toml))
 MAIN_CONFIG  := signoff/oscillator.toml

@@ -4,8 +4,10 @@ wake-up of the analog macro from power-down at its stored code
 * ----------------------------------------------------------------------------
 .include $ROOT/ip/osc_inductor.spice
 
-* The stored codes are the ones that whole calibrates at tt, ss_cold and
-* ff_hot, told apart here by vdd.
+* The stored codes are the ones that whole calibrated at tt, ss_cold and
+* ff_hot before the fine bank and the prescaler joined the tank (tail
+* codes 9, 5 and 14, bank codes 12, 7 and 18 with them), told apart here
+* by vdd.
 .param tail_code = {vdd < 0.76 ? 5 : (vdd > 0.84 ? 14 : 8)}
 .param bank_code = {vdd < 0.76 ? 11 : (vdd > 0.84 ? 24 : 17)}
 .param twake     = 2n

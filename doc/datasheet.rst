@@ -50,6 +50,14 @@ fine_out5 to fine_out0  output     fine code in use (read-back)
 fll_en, track, target and the bank pins are static: they are set before
 rst_n rises and held while the IP runs.
 
+In the active and standby states the iref pin sits at the DAC's iref
+diode plus a few tens of mV across the power-down switch: 0.408, 0.484
+and 0.348 V at tt, ss_cold and ff_hot, and 0.574 V at the crossing
+ss_cold_bcs (``whole``, signoff sim of revision 14dd229). A bias source
+must hold its current into the pin up to 0.574 V, which leaves it 0.5 V
+below vddh at 1.08 V. In power-down the pin carries no current and rises
+to the source's own compliance.
+
 3. Operation
 ------------
 
@@ -86,40 +94,51 @@ tt, and the mismatch of section 6 comes on top of it.
 
 The table gives the figures of the bench ``whole`` at each corner, at the
 bank code that the model's frequency part picks in the same run, on the
-extracted analog macro (transistors), from the ``.ci/run`` on a clean
-clone of revision 75ce59f with HOME empty, with the DAC and buffer
-simulated with their DC fingers joined (section 11). The amplitude, LO
-and power are read 220 to 320 ns after the wake-up, when the wake-up's
-overshoot of about 18 % has decayed.
+extracted analog macro (transistors), from ``signoff sim`` runs of
+revision 14dd229, with fll_en low (fine code 32, prescaler off) and the
+DAC and buffer simulated with their DC fingers joined (section 11). iref
+comes from the bench bias block (benches/bias_block.inc), which delivers
+10.52, 10.68 and 10.43 uA at tt, ss_cold and ff_hot. The amplitude and LO
+scale with the current delivered. The amplitude, LO and power are read
+220 to 320 ns after the wake-up, when the wake-up's overshoot of about
+18 % has decayed.
 
 =============================  ==============  ========  ========  ========
 Figure                         Limit           tt        ss_cold   ff_hot
 =============================  ==============  ========  ========  ========
-Bank code (model)                              17        11        24
-Frequency, model (MHz)                         1499.6    1500.1    1500.9
-Frequency (MHz)                1491 to 1509    1499.6    1501.2    1500.9
-Frequency at 5 ps (MHz)                        1499.4    1501.0    1500.7
-Frequency at 20 ps (MHz)                       1495.1    1496.7    1496.4
-Differential amplitude (mV)    160 to 240      193.4     184.8     210.0
-Start-up from 1 mV (ns)        at most 200     19.1      19.7      17.1
-Settle (reference cycles)      at most 40      20        17        20
-Tail code                                      8         5         14
-Power after calibration (uW)   at most 500     309.3     (228.5)   (402.6)
-LO differential peak (mV)      at least 150    195.6     177.1     206.9
+Bank code (model)                              12        7         18
+Frequency, model (MHz)                         1499.4    1499.9    1500.9
+Frequency (MHz)                1491 to 1509    1501.3    1501.7    1501.7
+Frequency at 5 ps (MHz)                        1501.1    1501.5    1501.5
+Frequency at 20 ps (MHz)                       1496.8    1497.2    1497.3
+Differential amplitude (mV)    160 to 240      207.4     202.0     209.2
+Start-up from 1 mV (ns)        at most 200     17.7      18.4      16.4
+Settle (reference cycles)      at most 40      17        17        20
+Tail code                                      9         5         14
+Power after calibration (uW)   at most 500     316.0     (245.1)   (403.0)
+LO differential peak (mV)      at least 150    203.2     194.9     205.5
+iref delivered (uA)                            10.52     10.68     10.43
+Bias block's own current (uA)                  10.38     10.66     10.22
+iref pin (V)                                   0.408     0.484     0.348
 =============================  ==============  ========  ========  ========
 
 The settle count includes the four reference edges that the logic waits
-for the bias after the reset; at ss_cold the search ends three cycles
-sooner, because its last trial is kept. The power includes iref (10 uA
-from vddh) and the 1 uA of the wake-up charge's load, and not the bias
+for the bias after the reset; at tail codes 9 and 5 the search ends three
+cycles sooner, because its last trial is kept. The power includes iref
+(from vddh) and the 1 uA of the wake-up charge's load, and not the bias
 block's own branch.
+
+At the crossing ss_cold_bcs (ss transistors, -20 C, 0.72 and 1.08 V,
+fast passives) the same bench gives bank code 21, 1497.2 MHz, 186.3 mV
+at tail code 0 and an LO of 200.7 mV, with 14.05 of the bias block's
+14.11 uA delivered (row amplitude_cold_fast_passives of the crossings).
 
 Power in parentheses lies outside its row, which holds at tt. The
 frequency is read on the settled tank at the calibrated tail code and the
 model's bank code, kicked to the amplitude that ``whole`` reached, over
 16 ns at a step of 2.5 ps. Halving the step from 5 ps moved it by 0.21 MHz
 at every corner (row frequency_halving, at most 0.3 MHz), and the 20 ps
-step of the whole run reads 4.3 to 4.6 MHz lower. The model fits its tank
+step of the whole run reads 4.4 to 4.5 MHz lower. The model fits its tank
 run at 5 ps.
 
 5. Model
@@ -343,12 +362,12 @@ osc_cap_bank       18.4 x 133.2    25          241.6
 osc_peak_detector  73.2 x 99.0     99          447.4
 osc_comparator     93.6 x 31.6     111         513.2
 osc_buffer         69.1 x 40.0     64          174.7
-osc_analog         135.7 x 333.0   568         2586.9
+osc_analog         135.7 x 333.0   569         2588.5
 =================  ==============  ==========  ==================
 
-The macro's row is from signoff/osc_analog.toml in the ``.ci/run`` of
-revision 75ce59f; its wiring holds the blocks' own 1998 fF and about
-589 fF of straps, rails and kit-cell wiring, and its layout is described
+The macro's row is from ``signoff run signoff/osc_analog.toml`` on
+revision 14dd229; its wiring holds the blocks' own 1998 fF and about
+590 fF of straps, rails and kit-cell wiring, and its layout is described
 in section 12.
 
 .. image:: plots/layout.png
@@ -410,7 +429,7 @@ Netlist            Finger by finger  Simulated
 =================  ================  ==========
 osc_tail_dac       163               24
 osc_buffer         64                8
-osc_analog         568               390
+osc_analog         569               391
 =================  ================  ==========
 
 ``whole``, the model, tuning, step, range, wake and macro_tank simulate
@@ -537,7 +556,7 @@ until a sense device of four iref units outruns its 1 uA load, about
 100 mV below the working level, and iref brings the rest. The logic waits
 four reference edges after a reset or the fall of pd before its first
 trial, so the first decision comes at least 300 ns after the bias was
-released, while nbias settles within 1 % in 155 to 210 ns.
+released, while nbias settles within 1 % in 176 to 210 ns.
 
 The pin sequence for a wake-up is: bank pins and stored code unchanged, pd
 low, en high (before, with or after pd). For a new calibration, rst_n is
@@ -545,32 +564,35 @@ pulsed low; with pd high at the reset, the search waits for pd to fall.
 
 The table gives the power-down current (vdd, vddh and iref together,
 bench ``sleep``, clk_ref held low, a transient after a reset in
-power-down), the standby current of the same run after pd and en fall,
-and the wake-up from nbias and iref at 0 V (bench ``wake``, the extracted
-macro at the stored codes of section 4, from pd falling to 90 % of the
-settled amplitude), from the ``.ci/run`` of revision 75ce59f.
+power-down, so with tail code 0 and en high; with a calibrated code kept
+and en high the current is higher), the standby current of the same run
+after pd and en fall, and the wake-up from nbias and iref at 0 V (bench
+``wake``, the extracted macro at tail codes 8, 5 and 14 and bank codes
+17, 11 and 24, the codes that ``whole`` calibrated before the fine bank
+and the prescaler joined the tank, from pd falling to 90 % of the settled
+amplitude), from ``signoff sim`` runs of revision 14dd229.
 
 ===================================  ===============  ========  ========  ========
 Figure                               Limit            tt        ss_cold   ff_hot
 ===================================  ===============  ========  ========  ========
-Power-down current (nA)              500 (tt),        29.5                1187
+Power-down current (nA)              500 (tt),        37.4                1440
                                      3000 (ff_hot)
-Power-down, clk_ref running (nA)                      952                 3019
-Standby current (uA)                                  11.62               12.44
-Wake-up from power-down (ns)         at most 500      204.1     187.8     206.6
-nbias within 1 % (ns)                                 184.0     154.9     210.2
-Amplitude after wake-up (mV)                          193.8     185.3     210.5
+Power-down, clk_ref running (nA)                      960                 3273
+Standby current (uA)                                  11.63               12.67
+Wake-up from power-down (ns)         at most 500      211.9     188.3     218.5
+nbias within 1 % (ns)                                 184.5     175.7     209.9
+Amplitude after wake-up (mV)                          184.6     196.1     198.8
 ===================================  ===============  ========  ========  ========
 
 The wake-up aim of 200 ns is met at ss_cold only; the start-up from
-standby is section 4's, 17.1 to 19.7 ns. Standby draws 11.62 uA at tt,
-of which 10 uA is iref and about 1 uA the load of the wake-up charge's
-sense node, against 29.5 nA in power-down. A search from a reset
+standby is section 4's, 16.4 to 18.4 ns. Standby draws 11.63 uA at tt,
+of which about 10.5 uA is iref and about 1 uA the load of the wake-up
+charge's sense node, against 37.4 nA in power-down. A search from a reset
 in power-down with nbias at 0 V (``whole`` at tt, run again from the
-power-down state) ends at code 8, the code of the run with the bias
+power-down state) ends at code 9, the code of the run with the bias
 settled (row cold_bias_code). The limits of the power-down rows are the
-project's own: at a 1 % duty cycle the active power of about 306 uW
-averages 3.1 uW, and 0.5 uA at 1.2 V adds 0.6 uW to it.
+project's own: at a 1 % duty cycle the active power of about 316 uW
+averages 3.2 uW, and 0.5 uA at 1.2 V adds 0.6 uW to it.
 
 14. Frequency calibration
 -------------------------

@@ -592,3 +592,18 @@ function.
      - The trip bench still simulates the DAC, detector and comparator
        blocks on an ideal tank, because the macro would add about 20
        core-minutes to CI (macro_trip in signoff/pending).
+
+9. Cases found after the reviews
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 35 25
+
+   * - Failing case
+     - Fix
+     - Covered by
+   * - At ss_cold_bcs the 2 um iref switch passed 72 % of iref; calibrated
+       133 mV.
+     - 8 um switch, two fingers: 99.6 %, 186.3 mV (design failure 53).
+     - Crossings row amplitude_cold_fast_passives.

@@ -706,3 +706,36 @@ at the three corners with ``signoff sim`` from /work/main were not
 affected. After the fix, ``whole`` at tt from a clone of revision d61a131
 under /tmp/CaseW loaded its logic and gave the same figures as from
 /work/main (1501.329 MHz, 207.28 mV, tail code 9); CI was not run again.
+
+53. iref starved by its power-down switch, slow and cold
+--------------------------------------------------------
+
+The power-down switch in the iref path was an NMOS of 2/0.13 um with its
+gate on pd_n at vddh and its source on the DAC's iref diode. With slow
+transistors at -20 C and vddh 1.08 V it had about 0.6 V of gate drive
+over a source near 0.49 V, so it ran near threshold, the iref pin rose
+toward vddh and the bias block ran out of compliance. ``whole`` at the
+crossing ss_cold_bcs (signoff sim, crossings configuration, bank code 20)
+delivered 10.195 of the bias block's 14.112 uA into iref (72.2 %) with
+the pin at 0.999 V; the detector's threshold copies iref, so the search
+ended at tail code 1 with 133.2 mV and an LO of 126.5 mV. At ss_cold the
+same bench delivered 9.936 of 10.655 uA (93.2 %, pin at 0.936 V) and read
+184.0 mV. No bench had run ``whole`` at that crossing since before the
+power-down devices were drawn, and the crossings' range run read the
+starved 108.1 mV at code 0 as its row holding.
+
+Sizing was done on operating points of the bias block, the switch and the
+DAC alone, run by hand: at ss_cold_bcs a 2/0.13 um PMOS beside the NMOS
+delivered 98.7 % with the pin at 0.69 V, an NMOS of 5 um 98.6 % at
+0.71 V, and one of 8 um in two fingers 99.8 % at 0.53 V, with 27 nA of
+switch leakage in power-down at ff_hot against 4 nA for 2 um. The switch
+is now the 8 um NMOS, drawn in two fingers under one poly bar in the
+macro's power-down row (layout/osc_analog.py); osc_analog passes DRC,
+LVS and its LEF check in signoff/osc_analog.toml. With it ``whole``
+delivers 99.6 % at ss_cold_bcs (pin at 0.574 V, bank code 21, tail code
+0, 186.3 mV, LO 200.7 mV) and 100.2 % at ss_cold (0.484 V, 202.0 mV, LO
+194.9 mV); the power-down current at ff_hot went from 1423.4 to
+1440.2 nA, at tt from 37.2 to 37.4 nA, and the wake-up at tt from 214.5
+to 211.9 ns (``sleep`` and ``wake`` with signoff sim before and after).
+The crossings configuration keeps ``whole`` at ss_cold_bcs as the row
+amplitude_cold_fast_passives.

@@ -86,21 +86,29 @@ others from transistor runs of the macro.
 | flow_violations, flow_slack_slow, flow_slack_fast | 0, at least 0 ns | 0, 0.374 ns, 0.125 ns | | | met |
 
 The table above is from revision 75ce59f, before the fine bank and the
-prescaler joined the tank. With them (fine code 32, prescaler off, as with
-fll_en low), `signoff sim` of `whole` from /work/main at revision ed04d71
-and its working tree gave, at tt, ss_cold and ff_hot: bank code 12, 7 and
-18; frequency 1501.3, 1500.8 and 1501.7 MHz (halving 0.209 MHz); amplitude
-207.3, 184.0 and 209.2 mV at tail codes 9, 5 and 14; LO 203.1, 175.2 and
-205.5 mV; start-up 17.7, 19.7 and 16.4 ns; power 315.9 uW at tt; the
-search from a cold bias at tt ended at code 9 as the settled one did.
-The `.ci/run` of that revision failed: cloned under a path with capitals,
-every `whole` run lost its logic (design failure 52, fixed in the deck
-runner at d61a131); CI was not run after the fix. In that run the other
-rows gave the figures of section 14 of the datasheet, the five planted
-faults were caught, and the main configuration took 4320 s (352.6
-core-minutes) beside the crossings' 3395 s; the whole run exited with 2
-after 4565 s, the six block and macro configurations but the comparator
-giving SIGNOFF PASS and the comparator OPEN on its pending rows.
+prescaler joined the tank and before the iref power-down switch was
+widened (design failure 53). With them (fine code 32, prescaler off, as
+with fll_en low), `signoff sim` of `whole` at revision 14dd229 gave, at
+tt, ss_cold and ff_hot: bank code 12, 7 and 18; frequency 1501.3, 1501.7
+and 1501.7 MHz (halving 0.209 MHz); amplitude 207.4, 202.0 and 209.2 mV
+at tail codes 9, 5 and 14; LO 203.2, 194.9 and 205.5 mV; start-up 17.7,
+18.4 and 16.4 ns; power 316.0 uW at tt; the search from a cold bias at
+tt ended at code 9, as the settled one did. iref comes from the bench bias block
+(benches/bias_block.inc), which delivers 10.52, 10.68 and 10.43 uA at tt,
+ss_cold and ff_hot. The amplitude and LO scale with the current
+delivered. At the crossing ss_cold_bcs the same bench gave 186.3 mV at
+tail code 0 (crossings row amplitude_cold_fast_passives), where the
+previous switch gave 133.2 mV. The datasheet, sections 4 and 13, gives
+these runs and the power-down and wake-up figures in full.
+
+The `.ci/run` of revision ed04d71 failed: cloned under a path with
+capitals, every `whole` run lost its logic (design failure 52, fixed in
+the deck runner at d61a131). The CI run at the landing of revision
+d3e40da passed in 4230 s, by the record of the project's issues; its log
+is not kept here. In the run of ed04d71 the other rows gave the figures
+of section 14 of the datasheet, the five planted faults were caught, and
+the main configuration took 4320 s (352.6 core-minutes) beside the
+crossings' 3395 s. CI_RESULT
 
 Power in parentheses is outside the row, which holds at tt only. The
 analog macro osc_analog (135.7 x 333.0 um) and each drawn block pass the
@@ -108,15 +116,16 @@ kit's DRC and LVS in their own configurations and give SIGNOFF PASS, the
 macro with its LEF check and its tank rows, but the comparator, which is
 OPEN on its delay and -1 mV rows at ss_cold, where it does not fire at
 0.7 V common mode (design failures 37 to 42). The crossings configuration
-is OPEN on code0_below_trip at tt_cold_bcs and ff_cold_bcs. The six
+is OPEN on code0_below_trip at ff_cold_bcs (run of ed04d71). The six
 samples' sigma of 10.2 mV is over the plan's 7 mV (pending as
 amplitude_sigma); the trip's 30 samples meet their rows.
 
 The `.ci/run` on a clean clone of revision 75ce59f with HOME empty took
 2609 s (43.5 min) on 8 cores and 276.9 core-minutes, over the 30 min aim
-(pending as ci_time). The main configuration runs with 7 jobs beside the
-crossings with one, and the block and macro configurations follow the
-main one with its 7 jobs. The run of revision d4ce94a, the same code with
+(pending as ci_time). In that run the main configuration ran with 7 jobs
+beside the crossings with one, and the block and macro configurations
+followed the main one with its 7 jobs; since the crossings run `whole`
+at ss_cold_bcs, the main configuration takes 6 jobs and the crossings 2. The run of revision d4ce94a, the same code with
 one lane that took the crossings and then the others in turn, gave the
 same figures and took 2921 s. Against the 185.6 core-minutes of revision
 05f50b5 (1789 s), the macro's flat netlist, whose detector, comparator and

@@ -26,7 +26,7 @@ XBUF    ind_p    ind_n    lo_p     lo_n     nbias    sw_base  vddh     vss   osc
 * pd high opens the iref path, so that the bias block's output rises to its
 * compliance near vddh and carries no current, and holds nbias at vss, so
 * that every copy of iref (tail, detector, buffer) is off.
-XMpd_iref   iref     pd_n     iref_dac  vss   sg13_lv_nmos  w=8u    l=0.13u ng=2   $ 14 uA on 0.5 V of gate drive at ss, -20 C
+XMpd_iref   iref     pd_n     iref_dac  vss   sg13_lv_nmos  w=8u    l=0.13u ng=2   $ 14 uA with 40 mV across it at ss, -20 C, 1.08 V
 XMpd_nbias  nbias    pd       vss       vss   sg13_lv_nmos  w=1u    l=0.13u ng=1   $ off leakage a thousandth of iref hot
 
 * Wake-up charge. nbias carries about 5.5 pF, which iref alone recharges

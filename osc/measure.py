@@ -167,7 +167,6 @@ def average_power(time, supplies, start, stop):
     return float(total)
 
 
-
 def average(time, value, start, stop):
     """Time average of value over the window."""
     t, v = window(time, value, start, stop)

@@ -156,16 +156,16 @@ $(BUILD)/crossings/%.txt: logic layout joined
 # ----------------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------------
-# The main configuration runs beside the crossings, and the two -j add up
-# to the cores, so the simulators side by side never outnumber them. The
-# block and macro configurations follow the main one with its cores, the
-# detector and comparator first, while the crossings go on beside them. In
-# the run of revision ed04d71 the main configuration took 353 core-minutes
-# in 72 min with 7 jobs and the crossings 57 in 57 min with one; the
-# crossings' whole run at ss_cold_bcs adds about 25 core-minutes, so they
-# take a quarter of the cores. Each log ends with its configuration's CPU
-# time, its simulators' included, and its wall time, for the core-minute
-# budget in the README. Every configuration runs at one priority, because
+# The main configuration runs beside a lane of the crossings and then the
+# block and macro configurations, the detector and comparator first, and
+# the two -j add up to the cores, so the simulators side by side never
+# outnumber them. In the run of revision c4b9f9a, with the block
+# configurations after the main one, the main configuration took 502
+# core-minutes in 100 min with 6 jobs, the crossings 114 in 71 min with 2
+# (their whole run at ss_cold_bcs 29 min) and the block configurations
+# 6 min after the main one, 106 min in all. Each log ends with its
+# configuration's CPU time, its simulators' included, and its wall time,
+# for the core-minute budget in the README. Every configuration runs at one priority, because
 # under nice the crossings' range runs were starved past signoff's
 # time-out (design failure 38).
 CORES        := $(shell nproc)
@@ -188,10 +188,13 @@ test: logic layout joined
 	    signoff run -j $$2 $$1 > $$log 2>&1; rc=$$?; \
 	  cat $$log.cpu >> $$log; \
 	  echo "wall time $$(( $$(date +%s) - start )) s" >> $$log; return $$rc; }; \
+	lane() { \
+	  lane_rc=0; run $(LANE_CONFIG) $(LANE_CORES) || lane_rc=1; \
+	  for config in $(BLOCK_CONFIGS); do run $$config $(LANE_CORES) || lane_rc=1; done; \
+	  return $$lane_rc; }; \
 	status=0; \
-	run $(LANE_CONFIG) $(LANE_CORES) & lane=$$!; \
+	lane & lane=$$!; \
 	run $(MAIN_CONFIG) $(MAIN_CORES) || status=1; \
-	for config in $(BLOCK_CONFIGS); do run $$config $(MAIN_CORES) || status=1; done; \
 	wait $$lane || status=1; \
 	for config in $(MAIN_CONFIG) $(LANE_CONFIG) $(BLOCK_CONFIGS); do \
 	  echo "==== signoff run $$config"; \

@@ -95,7 +95,8 @@ tt, and the mismatch of section 6 comes on top of it.
 The table gives the figures of the bench ``whole`` at each corner, at the
 bank code that the model's frequency part picks in the same run, on the
 extracted analog macro (transistors), from ``signoff sim`` runs of
-revision 14dd229, with fll_en low (fine code 32, prescaler off) and the
+revision 14dd229 (the clean-clone ``.ci/run`` of revision 58b1e42 gave the
+same figures), with fll_en low (fine code 32, prescaler off) and the
 DAC and buffer simulated with their DC fingers joined (section 11). iref
 comes from the bench bias block (benches/bias_block.inc), which delivers
 10.52, 10.68 and 10.43 uA at tt, ss_cold and ff_hot. The amplitude and LO
@@ -570,7 +571,8 @@ after pd and en fall, and the wake-up from nbias and iref at 0 V (bench
 ``wake``, the extracted macro at tail codes 8, 5 and 14 and bank codes
 17, 11 and 24, the codes that ``whole`` calibrated before the fine bank
 and the prescaler joined the tank, from pd falling to 90 % of the settled
-amplitude), from ``signoff sim`` runs of revision 14dd229.
+amplitude), from ``signoff sim`` runs of revision 14dd229, whose figures
+the clean-clone ``.ci/run`` of revision 58b1e42 gave again.
 
 ===================================  ===============  ========  ========  ========
 Figure                               Limit            tt        ss_cold   ff_hot

@@ -108,7 +108,9 @@ d3e40da passed in 4230 s, by the record of the project's issues; its log
 is not kept here. In the run of ed04d71 the other rows gave the figures
 of section 14 of the datasheet, the five planted faults were caught, and
 the main configuration took 4320 s (352.6 core-minutes) beside the
-crossings' 3395 s. CI_RESULT
+crossings' 3395 s. The `.ci/run` on a clean clone of revision 58b1e42
+exited 0, its `whole` runs giving the figures above at the three corners
+and at ss_cold_bcs (below).
 
 Power in parentheses is outside the row, which holds at tt only. The
 analog macro osc_analog (135.7 x 333.0 um) and each drawn block pass the
@@ -116,67 +118,66 @@ kit's DRC and LVS in their own configurations and give SIGNOFF PASS, the
 macro with its LEF check and its tank rows, but the comparator, which is
 OPEN on its delay and -1 mV rows at ss_cold, where it does not fire at
 0.7 V common mode (design failures 37 to 42). The crossings configuration
-is OPEN on code0_below_trip at ff_cold_bcs (run of ed04d71). The six
-samples' sigma of 10.2 mV is over the plan's 7 mV (pending as
-amplitude_sigma); the trip's 30 samples meet their rows.
+is OPEN on code0_below_trip at ff_cold_bcs (198.3 mV at code 0 in the
+runs of ed04d71 and 58b1e42). In the run of 58b1e42 six samples of
+`whole` at tt gave 187.1 to 210.5 mV, mean 198.9 mV and sigma 9.6 mV,
+over the plan's 7 mV (pending as amplitude_sigma); the trip's 30 samples
+meet their rows.
 
-The `.ci/run` on a clean clone of revision 75ce59f with HOME empty took
-2609 s (43.5 min) on 8 cores and 276.9 core-minutes, over the 30 min aim
-(pending as ci_time). In that run the main configuration ran with 7 jobs
-beside the crossings with one, and the block and macro configurations
-followed the main one with its 7 jobs; since the crossings run `whole`
-at ss_cold_bcs, the main configuration takes 6 jobs and the crossings 2. The run of revision d4ce94a, the same code with
-one lane that took the crossings and then the others in turn, gave the
-same figures and took 2921 s. Against the 185.6 core-minutes of revision
-05f50b5 (1789 s), the macro's flat netlist, whose detector, comparator and
-kit cells now load every tank bench and whose coupling capacitors join the
-blocks, makes `whole` 1.4 times and step and range 2 to 3 times slower.
-The new benches took 6.8 core-minutes for `wake` (0.5 us at three
-corners), 2.8 for `sleep` (1.4 us of an idle IP at two corners), about
-6.5 for the search from a cold bias inside `whole` (1.06 us at tt, an
-estimate from the deck's length), and 1.0 for signoff/osc_analog.toml.
-Each configuration's CPU time, its simulators' included, and its wall
-time are listed below.
+The `.ci/run` on a clean clone of revision 58b1e42 with HOME empty exited
+0 after 5114 s (85.2 min) on 8 cores and 546 core-minutes, over the 30 min
+aim (pending as ci_time). The main configuration runs with 6 jobs beside a
+lane of 2 that takes the crossings and then the block and macro
+configurations; the crossings' `whole` run at ss_cold_bcs took 1465 s.
+The run of revision c4b9f9a, the same circuit and benches with the block
+configurations after the main one and the frequency calibration's rows
+last, gave the same figures and took 6349 s. Each configuration's CPU
+time, its simulators' included, and its wall time in the run of 58b1e42
+are listed below.
 
 | Configuration | CPU (core-minutes) | Wall (min) |
 |---|---|---|
-| oscillator (main, 7 jobs) | 226.6 | 39.2 |
-| crossings (1 job, beside the main) | 37.9 | 38.0 |
-| osc_peak_detector (7 jobs) | 4.7 | 1.1 |
-| osc_comparator (7 jobs) | 3.9 | 1.3 |
-| osc_buffer (7 jobs) | 1.5 | 0.5 |
-| osc_analog (7 jobs) | 1.0 | 0.4 |
-| osc_tail_dac (7 jobs) | 0.7 | 0.2 |
-| osc_cap_bank (7 jobs) | 0.3 | 0.1 |
-| osc_core (7 jobs) | 0.3 | 0.1 |
-| all | 276.9 | 43.5 for the CI run |
+| oscillator (main, 6 jobs) | 435.3 | 84.5 |
+| crossings (2 jobs, beside the main) | 97.3 | 60.9 |
+| osc_peak_detector (2 jobs, after the crossings) | 4.5 | 2.5 |
+| osc_comparator (2 jobs) | 4.8 | 3.1 |
+| osc_buffer (2 jobs) | 1.7 | 1.1 |
+| osc_analog (2 jobs) | 1.1 | 0.7 |
+| osc_tail_dac (2 jobs) | 0.8 | 0.5 |
+| osc_cap_bank (2 jobs) | 0.4 | 0.2 |
+| osc_core (2 jobs) | 0.3 | 0.2 |
+| all | 546.2 | 85.2 for the CI run |
 
-The revisions after 75ce59f change documents, pending rows, the layout
-plot script and one helper of the macro's layout script, whose GDS and LEF
-were compared with the run's (klayout LayoutDiff, identical; LEF
-byte-equal), and gather the bench bias block of six decks into one include
-and a helper of whole.py, after which signoff sim of those benches at tt
-gave the run's figures exactly; CI was not run on them.
+The revision after 58b1e42 changes documents and the reasons of pending
+rows; CI was not run on it.
 
 The slowest run of each bench under CI's load in the run of revision
-75ce59f is listed below with the time summed over its runs, each from its
-run folder's times; every slowest run took at most half its time-out.
+58b1e42 is listed below with the time summed over its runs, each from its
+run folder's file times. The slowest `whole` run, at tt with its search
+from a cold bias, took 36.6 of its 75 min time-out, within half by under a
+minute (2549 s, over half, in the run of c4b9f9a; pending as whole_time);
+every other slowest run took at most half its time-out.
 
 | Bench | Runs | Slowest (s) | Sum (min) |
 |---|---|---|---|
-| whole (with the cold-bias search at tt) | 9 | 1139 | 111.6 |
-| trip | 93 | 36 | 48.0 |
-| control | 3 | 187 | 9.2 |
-| step | 3 | 155 | 7.5 |
-| model | 3 | 147 | 7.2 |
-| tuning | 3 | 224 | 6.8 |
-| wake | 3 | 145 | 6.8 |
-| range | 3 | 125 | 5.7 |
-| detector | 12 | 32 | 5.2 |
-| comparator | 3 | 72 | 3.6 |
-| sleep | 2 | 89 | 2.8 |
-| flow | 1 | 82 | 1.4 |
-| buffer, dac, bank, core, logic, kit_rules | 14 | 4 | 0.5 |
+| whole (with the cold-bias search at tt) | 9 | 2193 | 211.8 |
+| trip | 93 | 50 | 55.2 |
+| step (crossings) | 8 | 386 | 42.5 |
+| model_fll | 3 | 835 | 40.5 |
+| range (crossings) | 8 | 301 | 30.6 |
+| whole at ss_cold_bcs (crossings) | 1 | 1465 | 24.4 |
+| control | 3 | 286 | 13.9 |
+| count | 3 | 292 | 13.9 |
+| model | 3 | 287 | 13.5 |
+| tuning | 3 | 435 | 12.4 |
+| step | 3 | 244 | 11.9 |
+| wake | 3 | 243 | 11.2 |
+| range | 3 | 205 | 9.0 |
+| detector | 12 | 44 | 6.6 |
+| flow | 1 | 395 | 6.6 |
+| sleep | 2 | 153 | 5.0 |
+| comparator | 3 | 87 | 4.1 |
+| logic, fine_bank, buffer, dac, bank, core, kit_rules, buffer (crossings) | 20 | 16 | 2.1 |
 
 ### Frequency calibration
 

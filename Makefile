@@ -163,10 +163,10 @@ $(BUILD)/crossings/%.txt: logic layout joined
 # configurations after the main one, the main configuration took 502
 # core-minutes in 100 min with 6 jobs, the crossings 114 in 71 min with 2
 # (their whole run at ss_cold_bcs 29 min) and the block configurations
-# 6 min after the main one, 106 min in all. Each log ends with its
-# configuration's CPU time, its simulators' included, and its wall time,
-# for the core-minute budget in the README. Every configuration runs at one priority, because
-# under nice the crossings' range runs were starved past signoff's
+# 6 min after the main one, 106 min in all; with this lane the run of
+# 58b1e42 took 85 min. Each log ends with its configuration's CPU time, its
+# simulators' included, and its wall time, for the core-minute budget in
+# the README. Every configuration runs at one priority, because under nice the crossings' range runs were starved past signoff's
 # time-out (design failure 38).
 CORES        := $(shell nproc)
 MAIN_CORES   := $(shell echo $$(( $(CORES) * 3 / 4 > 0 ? $(CORES) * 3 / 4 : 1 )))

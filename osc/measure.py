@@ -159,12 +159,7 @@ def code_value(time, code_bits, level, at):
 
 def average_power(time, supplies, start, stop):
     """Mean power in W over the window; supplies is a list of (volts, amps drawn)."""
-    total = 0.0
-    for volts, amps in supplies:
-        t, v = window(time, volts, start, stop)
-        _, i = window(time, amps, start, stop)
-        total += np.trapezoid(v * i, t) / (t[-1] - t[0])
-    return float(total)
+    return sum(average(time, volts * amps, start, stop) for volts, amps in supplies)
 
 
 def average(time, value, start, stop):
